@@ -1,0 +1,267 @@
+.subckt trim_bias IBIAS EN PRE SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBN VBP VCMO VCMI VDDA VSS
+
+* Iu is an eighth of the rail current (about 0.94 uA) times wtrim/2u.
+.param wtrim=3.06u
+
+* control complements
+* minimum inverters, static loads
+xien_bn en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xien_bp en_b EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xipre_bn pre_b PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xipre_bp pre_b PRE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xitrim_b4n trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xitrim_b4p trim_b4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xitrim_b3n trim_b3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xitrim_b3p trim_b3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xitrim_b2n trim_b2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xitrim_b2p trim_b2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xitrim_b1n trim_b1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xitrim_b1p trim_b1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xitrim_b0n trim_b0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xitrim_b0p trim_b0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ibias sink and tail bias
+* opens the ibias path in power-down
+xibsw IBIAS EN VBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* diode, 5 uA, the preamp tail is 8 fingers of this
+xbn1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* second diode, 5 uA
+xbn2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds vbn at 0 v in power-down
+xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pmos bias rail
+* Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device.
+xprn0 pbias VBN rail1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn1 rail1 VBN rail2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn2 rail2 VBN rail3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn3 rail3 VBN rail4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn4 rail4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail diode, 1 uA
+xprd pbias pbias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the rail off in power-down
+xproff pbias EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* load bias replica
+* two vbn-diode copies in series, 2.5 uA
+xvbpn0 VBP VBN vbp_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpn1 vbp_mid VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1/8 of one preamp load at 1/8 of its current
+xvbpd VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A full-size copy runs during PRE to pull the load-gate node down at the same current density.
+* one preamp load, 20 uA
+xvbpfd vbp_fast VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+* 5 uA finger, four make 20 uA
+xvbpfn0 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn1 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn2 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn3 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* fast copy on in pre only
+xvbpfsw vbp_tail PRE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* joins the copy to vbp
+xvbpfc vbp_fast PRE VBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* vbp to vdda in power-down
+xvbpoff VBP EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* decoupling, about 0.6 pF
+xvbpcap VBP VSS cap_cmim w=20u l=20u
+
+* vcmi reference
+* 1 uA, copy of the rail diode
+xcmisrc cmi_ref pbias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1/20 of one preamp input device at 1/20 of its current
+xcmia cmi_ref cmi_ref cmi_res VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.3 v for the preamp tail drain
+xcmir cmi_res VSS VSS rppd w=0.5u l=570u
+xwcmiref cmi_ref VSS cparasitic c=5f
+
+* vcmo reference
+* divider switch, long for low leakage
+xcmotop cmo_top en_b VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vdda/2 divider, 1 uA at 1.2 v
+xcmor1 cmo_top cmo_ref VSS rhigh w=0.5u l=200u
+xcmor2 cmo_ref cmo_bot VSS rhigh w=0.5u l=200u
+* divider switch
+xcmobot cmo_bot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwcmoref cmo_ref VSS cparasitic c=5f
+
+* vcmi buffer
+* moderate inversion in pre
+xviia vi_a cmi_ref vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xviib vi_b VCMI vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* static tail, about 0.6 uA
+xvit vi_tail VBN VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* pre tail, 3 fingers of 5 uA
+xvitf0 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvitf1 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvitf2 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pre only
+xvitsw vi_sw PRE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* load diode
+xvipa vi_a vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load diode
+xvipb vi_b vi_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1x
+xvipc vi_c vi_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror diode, long against dibl, wide for headroom in pre
+xvinc vi_c vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four copies of the load diode, 30 uA in pre
+xviup0 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xviup1 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xviup2 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xviup3 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four copies of the mirror diode
+xvidn0 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvidn1 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvidn2 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvidn3 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output devices off in power-down
+xvioffa vi_a EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvioffb vi_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvioffc vi_c en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwvia vi_a VSS cparasitic c=3f
+xwvib vi_b VSS cparasitic c=3f
+xwvic vi_c VSS cparasitic c=3f
+
+* discharges the top plates in power-down
+xcmioff VCMI en_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* decoupling, about 2 pF
+xcmicap VCMI VSS cap_cmim w=36.5u l=36.5u
+
+* vcmo buffer
+* weak inversion, 1 mS at the output in pre
+xvoia vo_a cmo_ref vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xvoib vo_b VCMO vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* static tail, about 0.6 uA
+xvot vo_tail VBN VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* pre tail, 6 fingers of 5 uA
+xvotf0 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvotf1 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvotf2 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvotf3 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvotf4 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvotf5 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pre only
+xvotsw vo_sw PRE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* load diode
+xvopa vo_a vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load diode
+xvopb vo_b vo_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1x
+xvopc vo_c vo_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror diode, long against dibl, wide for headroom in pre
+xvonc vo_c vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four copies of the load diode, 60 uA in pre
+xvoup0 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvoup1 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvoup2 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvoup3 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four copies of the mirror diode
+xvodn0 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvodn1 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvodn2 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvodn3 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output devices off in power-down
+xvooffa vo_a EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvooffb vo_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvooffc vo_c en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwvoa vo_a VSS cparasitic c=3f
+xwvob vo_b VSS cparasitic c=3f
+xwvoc vo_c VSS cparasitic c=3f
+
+* vcmo to 0 v in power-down
+xcmooff VCMO en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* decoupling, about 2 pF
+xcmocap VCMO VSS cap_cmim w=36.5u l=36.5u
+
+* trim unit bias
+* eight units' worth of current, set by wtrim
+xtrs trim_bias pbias VDDA VDDA sg13_lv_pmos w={wtrim} l=2u ng=1 as={wtrim*0.34u} ad={wtrim*0.34u} ps={2*(wtrim+0.34u)} pd={2*(wtrim+0.34u)}
+* Eight diode units keep the bias line settled within PRE despite 33 unit gates.
+* unit copies
+xtrd0 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd1 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd2 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd3 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd4 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd5 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd6 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd7 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* units off in power-down
+xtroff trim_bias en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trim units, strong inversion
+* every unit 0.18 uA, gate kept small for a fast bias line
+* bit 4, 16 units
+xu4_0 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_1 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_2 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_3 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_4 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_5 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_6 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_7 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_8 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_9 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_10 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_11 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_12 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_13 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_14 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu4_15 bit4 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* bit 3, 8 units
+xu3_0 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_1 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_2 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_3 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_4 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_5 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_6 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu3_7 bit3 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* bit 2, 4 units
+xu2_0 bit2 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu2_1 bit2 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu2_2 bit2 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu2_3 bit2 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* bit 1, 2 units
+xu1_0 bit1 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xu1_1 bit1 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* bit 0, one unit
+xu0_0 bit0 trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* constant unit
+xuc OUTP trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* half-step unit
+xuh half trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* steering
+* sized for 16 units
+xs4n OUTN TRIM4 bit4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xs4p OUTP trim_b4 bit4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* sized for 8 units
+xs3n OUTN TRIM3 bit3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs3p OUTP trim_b3 bit3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sized for 4 units
+xs2n OUTN TRIM2 bit2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2p OUTP trim_b2 bit2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* sized for 2 units
+xs1n OUTN TRIM1 bit1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1p OUTP trim_b1 bit1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* sized for one unit
+xs0n OUTN TRIM0 bit0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs0p OUTP trim_b0 bit0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* half step while searching
+xshp OUTP SEARCH half VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire loads
+xwpbias pbias VSS cparasitic c=5f
+xwtrimbias trim_bias VSS cparasitic c=20f
+xwvbpfast vbp_fast VSS cparasitic c=3f
+xwcmires cmi_res VSS cparasitic c=3f
+xwvitail vi_tail VSS cparasitic c=3f
+xwvotail vo_tail VSS cparasitic c=5f
+xwbit0 bit0 VSS cparasitic c=2f
+xwbit1 bit1 VSS cparasitic c=3f
+xwbit2 bit2 VSS cparasitic c=4f
+xwbit3 bit3 VSS cparasitic c=5f
+xwbit4 bit4 VSS cparasitic c=6f
+
+.ends trim_bias
