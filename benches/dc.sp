@@ -1,0 +1,66 @@
+pyrwake dc: twelve code centres, extremes back to back, whole converter on transistors
+.include spice/bootstrap.spice
+.include spice/cdac.spice
+.include spice/preamp.spice
+.include spice/latch.spice
+.include spice/comparator.spice
+.include spice/trim_bias.spice
+.include spice/pyrwake.spice
+.include benches/harness.spice
+
+* level k is applied in the middle of the conversion before the one that samples it
+.param tclk = {1/48e6}
+.param ten = {10n + 1.75*tclk}
+.param tfirst = {10n + 2*tclk}
+.param vd0 = {(((5+0.5)/512)-1)*vref}
+.param vd1 = {(((1018+0.5)/512)-1)*vref}
+.param vd2 = {(((128+0.5)/512)-1)*vref}
+.param vd3 = {(((896+0.5)/512)-1)*vref}
+.param vd4 = {(((256+0.5)/512)-1)*vref}
+.param vd5 = {(((768+0.5)/512)-1)*vref}
+.param vd6 = {(((384+0.5)/512)-1)*vref}
+.param vd7 = {(((640+0.5)/512)-1)*vref}
+.param vd8 = {(((500+0.5)/512)-1)*vref}
+.param vd9 = {(((523+0.5)/512)-1)*vref}
+.param vd10 = {(((511+0.5)/512)-1)*vref}
+.param vd11 = {(((512+0.5)/512)-1)*vref}
+
+vclk clk_src 0 pulse(0 {vddd} 10n 200p 200p {tclk/2-200p} {tclk})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
+vip vip_src 0 pwl(0 {0.5+vd0/2}
++ {tfirst+56*tclk} {0.5+vd0/2} {tfirst+56*tclk+1n} {0.5+vd1/2}
++ {tfirst+80*tclk} {0.5+vd1/2} {tfirst+80*tclk+1n} {0.5+vd2/2}
++ {tfirst+104*tclk} {0.5+vd2/2} {tfirst+104*tclk+1n} {0.5+vd3/2}
++ {tfirst+128*tclk} {0.5+vd3/2} {tfirst+128*tclk+1n} {0.5+vd4/2}
++ {tfirst+152*tclk} {0.5+vd4/2} {tfirst+152*tclk+1n} {0.5+vd5/2}
++ {tfirst+176*tclk} {0.5+vd5/2} {tfirst+176*tclk+1n} {0.5+vd6/2}
++ {tfirst+200*tclk} {0.5+vd6/2} {tfirst+200*tclk+1n} {0.5+vd7/2}
++ {tfirst+224*tclk} {0.5+vd7/2} {tfirst+224*tclk+1n} {0.5+vd8/2}
++ {tfirst+248*tclk} {0.5+vd8/2} {tfirst+248*tclk+1n} {0.5+vd9/2}
++ {tfirst+272*tclk} {0.5+vd9/2} {tfirst+272*tclk+1n} {0.5+vd10/2}
++ {tfirst+296*tclk} {0.5+vd10/2} {tfirst+296*tclk+1n} {0.5+vd11/2})
+vin vin_src 0 pwl(0 {0.5-vd0/2}
++ {tfirst+56*tclk} {0.5-vd0/2} {tfirst+56*tclk+1n} {0.5-vd1/2}
++ {tfirst+80*tclk} {0.5-vd1/2} {tfirst+80*tclk+1n} {0.5-vd2/2}
++ {tfirst+104*tclk} {0.5-vd2/2} {tfirst+104*tclk+1n} {0.5-vd3/2}
++ {tfirst+128*tclk} {0.5-vd3/2} {tfirst+128*tclk+1n} {0.5-vd4/2}
++ {tfirst+152*tclk} {0.5-vd4/2} {tfirst+152*tclk+1n} {0.5-vd5/2}
++ {tfirst+176*tclk} {0.5-vd5/2} {tfirst+176*tclk+1n} {0.5-vd6/2}
++ {tfirst+200*tclk} {0.5-vd6/2} {tfirst+200*tclk+1n} {0.5-vd7/2}
++ {tfirst+224*tclk} {0.5-vd7/2} {tfirst+224*tclk+1n} {0.5-vd8/2}
++ {tfirst+248*tclk} {0.5-vd8/2} {tfirst+248*tclk+1n} {0.5-vd9/2}
++ {tfirst+272*tclk} {0.5-vd9/2} {tfirst+272*tclk+1n} {0.5-vd10/2}
++ {tfirst+296*tclk} {0.5-vd10/2} {tfirst+296*tclk+1n} {0.5-vd11/2})
+
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.vgt xdut.topp xdut.topn xdut.vcmi
+tran 1n 6.99u
+rusage everything
+linearize
+wrdata dc.txt drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.vgt xdut.topp xdut.topn xdut.vcmi
+.endc
+.end

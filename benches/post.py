@@ -1,0 +1,144 @@
+"""Figures of a pyrwake bench run, read from the data its deck wrote in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from pyrwake import measure  # noqa: E402
+
+DC_CODES = [5, 1018, 128, 896, 256, 768, 384, 640, 500, 523, 511, 512]
+SINE_CYCLES = 29
+SINE_SAMPLES = 64
+WAKE_TOLERANCE_LSB = 2
+
+
+def switch_stress(table):
+    """Largest gate-to-terminal voltage of the top-plate and input switches seen in the record."""
+    worst = 0.0
+    gate = measure.column(table, "xdut.vgt")
+    for terminal in ("xdut.topp", "xdut.topn", "xdut.vcmi"):
+        worst = max(worst, float(np.max(gate - measure.column(table, terminal))))
+    for gate_name, terminal in (("xdut.vgp", "vinp"), ("xdut.vgn", "vinn")):
+        if gate_name in table:
+            worst = max(worst, float(np.max(measure.column(table, gate_name) - measure.column(table, terminal))))
+    return worst
+
+
+def tt(folder, vddd):
+    table = measure.read_table(folder / "tt.txt")
+    _, codes = measure.decode_codes(table, vddd)
+    if codes.size < SINE_SAMPLES:
+        raise measure.MeasureError(f"{codes.size} codes, {SINE_SAMPLES} needed")
+    codes = codes[:SINE_SAMPLES]
+    print("codes: " + " ".join(str(code) for code in codes))
+    print(f"sndr_db = {measure.sndr_db(codes, SINE_CYCLES):.3f}")
+    print(f"switch_stress_v = {switch_stress(table):.4f}")
+
+
+def dc(folder, vddd):
+    table = measure.read_table(folder / "dc.txt")
+    _, codes = measure.decode_codes(table, vddd)
+    if codes.size < len(DC_CODES):
+        raise measure.MeasureError(f"{codes.size} codes, {len(DC_CODES)} needed")
+    codes = codes[:len(DC_CODES)]
+    for expected, code in zip(DC_CODES, codes):
+        print(f"level {expected}: code {code}")
+    print(f"code_error_lsb = {measure.code_error_lsb(codes, DC_CODES):.0f}")
+    print(f"switch_stress_v = {switch_stress(table):.4f}")
+
+
+def wake(folder, vddd):
+    table = measure.read_table(folder / "wake.txt")
+    time = measure.column(table, "time")
+    enables = measure.rising_edges(time, measure.column(table, "en"), vddd / 2)
+    ready, codes = measure.decode_codes(table, vddd)
+    samples = measure.falling_edges(time, measure.column(table, "xdut.toprst"), vddd / 2)
+    difference = measure.column(table, "vinp") - measure.column(table, "vinn")
+    if enables.size != 2:
+        raise measure.MeasureError(f"{enables.size} EN rises, 2 expected")
+    for case, start in zip(("dc", "sine"), enables):
+        after = np.nonzero(ready > start)[0]
+        if after.size == 0:
+            print(f"{case}: no DRDY after EN")
+            continue
+        first = after[0]
+        instant = samples[samples < ready[first]][-1]
+        expected = int(measure.ideal_code(measure.sample(time, difference, instant))[0])
+        error = int(codes[first]) - expected
+        print(f"{case}: first code {codes[first]}, input at its sampling instant gives {expected}")
+        if abs(error) > WAKE_TOLERANCE_LSB:
+            print(f"{case}: first code off by {error} LSB, so no wake time is given")
+            continue
+        print(f"wake_us = {(ready[first] - start) * 1e6:.4f}")
+
+
+def trim(folder, vddd):
+    table = measure.read_table(folder / "trim.txt")
+    time = measure.column(table, "time")
+    strobe = measure.column(table, "strb")
+    rises = measure.rising_edges(time, strobe, vddd / 2)
+    falls = measure.falling_edges(time, strobe, vddd / 2)
+    hold = measure.column(table, "hold_src")
+    hold_on = measure.rising_edges(time, hold, vddd / 2)
+    hold_off = measure.falling_edges(time, hold, vddd / 2)
+    if hold_on.size != 1 or hold_off.size != 1:
+        raise measure.MeasureError("the hold pulse is not in the record")
+    found = sum(int(measure.sample(time, measure.column(table, f"found{bit}"), hold_on[0])[0] > vddd / 2) << bit
+                for bit in range(5))
+    print(f"trim code found: {found}")
+    difference = measure.column(table, "topp") - measure.column(table, "topn")
+    for case, inside in (("before", (rises > hold_on[0]) & (rises < hold_off[0])), ("after", rises > hold_off[0])):
+        starts = rises[inside]
+        ends = np.array([falls[falls > start][0] for start in starts if np.any(falls > start)])
+        if starts.size != 10 or ends.size != 10:
+            raise measure.MeasureError(f"{case}: {starts.size} strobes, 10 expected")
+        inputs = measure.sample(time, difference, starts)
+        decisions = (measure.sample(time, measure.column(table, "q"), ends - 0.2e-9) > vddd / 2).astype(int)
+        offset = -measure.threshold_from_decisions(inputs, decisions)
+        print(f"offset_{case}_mv = {abs(offset) * 1e3:.4f}")
+
+
+def startup(folder, vddd):
+    table = measure.read_table(folder / "startup.txt")
+    time = measure.column(table, "time")
+    start = measure.rising_edges(time, measure.column(table, "en"), vddd / 2)
+    if start.size != 1:
+        raise measure.MeasureError(f"{start.size} EN rises, 1 expected")
+    update = measure.rising_edges(time, measure.column(table, "xdut.eq"), vddd / 2)
+    update = update[update + 3e-9 <= time[-1]]
+    if update.size == 0:
+        raise measure.MeasureError("no update phase after PRE")
+    last_update = update[-1] + 3e-9
+    common = (measure.column(table, "xdut.outp") + measure.column(table, "xdut.outn")) / 2
+    final = float(measure.sample(time, common, last_update)[0])
+    window = time <= last_update
+    settle = measure.settle_time(time[window], common[window], start[0], final, 0.010)
+    vcmi = measure.column(table, "xdut.vcmi")
+    vcmi_final = float(measure.sample(time, vcmi, last_update)[0])
+    vcmi_settle = measure.settle_time(time[window], vcmi[window], start[0], vcmi_final, 0.001)
+    print(f"output common mode {final:.4f} V, VCMI {vcmi_final:.4f} V at {last_update * 1e9:.1f} ns")
+    print(f"cm_settle_ns = {settle * 1e9:.2f}")
+    print(f"vcmi_settle_ns = {vcmi_settle * 1e9:.2f}")
+
+
+BENCHES = {"tt": tt, "dc": dc, "wake": wake, "trim": trim, "startup": startup}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "nan")))
+    if not np.isfinite(vddd):
+        sys.exit("post.py: SIGNOFF_VDDD is not set")
+    try:
+        BENCHES[sys.argv[1]](folder, vddd)
+    except measure.MeasureError as error:
+        sys.exit(f"post.py {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

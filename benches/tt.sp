@@ -1,0 +1,35 @@
+pyrwake tt: coherent near-Nyquist sine, whole converter on transistors
+.include spice/bootstrap.spice
+.include spice/cdac.spice
+.include spice/preamp.spice
+.include spice/latch.spice
+.include spice/comparator.spice
+.include spice/trim_bias.spice
+.include spice/pyrwake.spice
+.include benches/harness.spice
+
+* 29 cycles in 64 samples at 2 MS/s, -0.5 dBFS
+.param tclk = {1/48e6}
+.param fin = {29/64*2e6}
+.param amplitude = {0.5*10**(-0.5/20)}
+.param ten = {10n + 1.75*tclk}
+
+vclk clk_src 0 pulse(0 {vddd} 10n 200p 200p {tclk/2-200p} {tclk})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
+vip vip_src 0 sin(0.5 {amplitude} {fin})
+vin vin_src 0 sin(0.5 {-amplitude} {fin})
+
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprst
++ xdut.vgt xdut.vgp xdut.vgn xdut.topp xdut.topn vinp vinn xdut.vcmi
+tran 1n 33.0u
+rusage everything
+linearize
+wrdata tt.txt drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprst
++ xdut.vgt xdut.vgp xdut.vgn xdut.topp xdut.topn vinp vinn xdut.vcmi
+.endc
+.end
