@@ -1,0 +1,80 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/pyrwake.toml
+CORNER ?= tt
+TEMP ?=
+SEEDS ?= 40
+
+TT := tt_1p20V_27C
+SS := ss_1p08V_m40C
+FF := ff_1p32V_105C
+CORNERS := $(TT) $(SS) $(FF)
+corner_name = $(if $(filter tt,$(1)),$(TT),$(if $(filter ss,$(1)),$(SS),$(if $(filter ff,$(1)),$(FF),$(1))))
+at_temp = $(if $(TEMP),--at temp=$(TEMP))
+
+RTL := rtl/pyrwake_ctrl.sv
+VVP := build/rtl/pyrwake.vvp build/rtl/trim_cosim.vvp
+
+.PHONY: all rtl cdac tt corners wake mc test pytest signoff logic layout drc lvs pex model sndr sta datasheet clean
+
+all: rtl
+
+# controller images for ngspice's d_cosim
+rtl: $(VVP)
+
+build/rtl/pyrwake.vvp: $(RTL) rtl/pyrwake_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/trim_cosim.vvp: $(RTL) benches/trim_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+cdac:
+	$(PYTHON) spice/gen_cdac.py -o spice/cdac.spice
+
+# whole converter at typical: the DC level set and the sine
+tt: rtl
+	$(SIGNOFF) sim $(CONFIG) dc --corner $(TT)
+	$(SIGNOFF) sim $(CONFIG) tt --corner $(TT)
+
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) dc
+	$(SIGNOFF) sim $(CONFIG) wake
+	$(SIGNOFF) sim $(CONFIG) startup
+	$(SIGNOFF) sim $(CONFIG) cmloop
+
+wake: rtl
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(call corner_name,$(CORNER)) $(at_temp)
+
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) trim --samples $(SEEDS)
+	$(SIGNOFF) sim $(CONFIG) cmloop --corner $(TT) --samples $(SEEDS)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: rtl pytest signoff
+
+logic: $(RTL) tb/ctrl_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/ctrl_tb.vvp $^
+	vvp -n build/logic/ctrl_tb.vvp
+
+layout drc lvs pex:
+	@echo "make $@: the comparator core has no layout yet (layout/comparator.py is not written)"; exit 1
+
+model sndr:
+	@echo "make $@: the real-number model is not built yet (no model/ sources)"; exit 1
+
+sta:
+	@echo "make sta: the controller has no OpenROAD flow script yet"; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet generator is not written yet; doc/datasheet.md is maintained by hand"; exit 1
+
+clean:
+	rm -rf build

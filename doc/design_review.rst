@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below was worked by hand against the kit models. The table keeps the failing case, its severity, the
+fix taken and the test or run that covers it. A second reading of the plan added C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A top-plate NMOS switch driven from VDDD has Vgs = 0.33 V at ss, -40 C, 1.08 V against a threshold of
+       0.34 V, so the top plates are never reset and the trim nulls stale charge. The typical corner hides it.
+     - Top-plate switches take a bootstrapped gate (VCMI + VDDA) from a third bootstrap. TOPRST closes half a
+       clock before TRACK.
+     - ``dc`` at every corner with the levels 5, 1018, 128, 896, ... so that extremes follow each other;
+       ``tt`` and ``dc`` print the largest switch gate voltage (``switch_stress_v``).
+   * - R2
+     - serious
+     - From power-down the top plates sit near 0 V and need 3.4 to 7 pC within PRE, far more than the static
+       reference current, so the trim would run with the tail in triode.
+     - VBP replica at 1/8 scale. VCMI and VCMO each have a fast driver used only during PRE, which lasts 12
+       clocks. The trim starts after PRE.
+     - ``startup`` from power-down with the top plates at 0 V (``cm_settle_ns`` and ``vcmi_settle_ns``);
+       ``trim`` starts every sample from EN rise out of power-down.
+   * - R3
+     - serious
+     - With a fixed bias the trim step grows about 1.5 times from -40 C to 105 C, and a truncating search
+       leaves up to a whole step.
+     - Each trial is compared with a half-step cell on, so the search rounds. Step at most 2.0 mV at 105 C,
+       range at least 14 mV at -40 C, unit sources in strong inversion, one instance each.
+     - ``trim`` over 40 mismatch samples at every corner; the controller bench checks the rounding, including
+       an outvoted wrong decision. The run at -40 C with an input offset of the range less one step is not
+       done yet.
+   * - R4
+     - serious
+     - Waiting for the first DRDY within 2 LSB would take the second conversion when the first is wrong.
+     - ``wake_us`` is the time to the first DRDY after EN. When that code is more than 2 LSB from the input at
+       its sampling instant, no value is printed and the row fails.
+     - ``wake``, DC case and sine case.
+   * - R5
+     - serious
+     - If the bottom plates track a moving input during the trim, the top plates carry R Cs dVIN/dt, up to
+       17 mV for a full-scale input near Nyquist.
+     - During PRE and the trim TRACK is open and the bottom plates are parked on the MSB-trial code. The
+       first conversion has a normal track. The wake becomes 69 clocks.
+     - ``wake`` with a full-scale 29/64 fs sine running at EN.
+   * - R6
+     - serious
+     - cap_cmim draws one mismatch factor per instance and ignores m, and a merged instance loses its edge
+       capacitance, so a bit written with m or as one large instance has the wrong statistics or ratio.
+     - Every unit, the dummy included, is its own cap_cmim of one size, written by ``spice/gen_cdac.py``.
+     - ``tests/test_gen_cdac.py`` counts units and sizes; ``dc`` at every corner. The model's SNDR over 10
+       dies is not built yet.
+   * - R7
+     - serious
+     - Benches that restart ngspice for each level or search step need about 270 CPU-min, over the CI limit.
+     - ``dc`` is one transient per corner after one wake. Each ``trim`` sample is one transient holding the
+       controller's search and the bench-side offset search.
+     - ``.ci/run`` prints the time of every bench (``benches/cpu_times.py``); the README records them.
+   * - R8
+     - minor
+     - EN reaches the bias at once and the controller two clocks later, so a decision taken with the tail off
+       can still be flagged, and a short EN-low pulse can slip past the synchroniser.
+     - EN low resets the controller asynchronously and the release goes through a 2-flop synchroniser. Any
+       EN-low pulse restarts PRE and the trim and withholds DRDY.
+     - ``tb/ctrl_tb.sv``: an EN-low pulse shorter than a clock mid-conversion, and EN falling in the last bit
+       step. ``wake`` drops EN in the last bit step of a conversion.
+   * - R9
+     - minor
+     - The integrated preamp gain falls below 10 at ff, 105 C when Cc shares charge inside the amplify window.
+     - Tail 40 uA, C 0.3 pF, Cc counted in the gain budget.
+     - ``cmloop`` and ``trim`` at ff.
+   * - C1
+     - serious
+     - At track start the bottom plates jump by up to 1 V while the top plates are pinned at VCMI through a
+       slower switch, so the bootstrapped top switch can see about 2.1 V at 1.32 V.
+     - D is parked on the MSB-trial code at the end of every conversion, which halves the jump. The weak
+       first track phase is not built.
+     - ``tt`` and ``dc`` print ``switch_stress_v``; the project's row ``switch_stress`` holds it to 1.32 V,
+       the top of the supply range, at every corner.
+   * - C2
+     - serious
+     - Nothing brought the top plates back to 0 V after EN falls. With D reset to 0 a top plate floats near
+       1.7 V on a preamp gate, and PRE then starts with charge to remove.
+     - D resets to the MSB-trial code, so a floating top plate stays within VCMI +- 0.5 V. The VCMI fast
+       driver sinks as well as sources. TOPRST is low in power-down and the top plates are reset by PRE.
+     - ``wake``: EN falls in the last bit step of a conversion with VINP near 1.0 V and VINN near 0 V, and
+       returns a clock later with a full-scale sine running.
