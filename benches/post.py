@@ -102,24 +102,26 @@ def trim(folder, vddd):
 
 
 def startup(folder, vddd):
+    """Output common mode and VCMI at the end of every update phase, half a nanosecond before CLK rises.
+
+    The latch kicks the preamp outputs at every strobe, so the loop is judged where it has
+    refreshed, once a clock, and not through the kick.
+    """
     table = measure.read_table(folder / "startup.txt")
     time = measure.column(table, "time")
     start = measure.rising_edges(time, measure.column(table, "en"), vddd / 2)
     if start.size != 1:
         raise measure.MeasureError(f"{start.size} EN rises, 1 expected")
-    update = measure.rising_edges(time, measure.column(table, "xdut.eq"), vddd / 2)
-    update = update[update + 3e-9 <= time[-1]]
-    if update.size == 0:
-        raise measure.MeasureError("no update phase after PRE")
-    last_update = update[-1] + 3e-9
+    clock = measure.column(table, "clk")
     common = (measure.column(table, "xdut.outp") + measure.column(table, "xdut.outn")) / 2
-    final = float(measure.sample(time, common, last_update)[0])
-    window = time <= last_update
-    settle = measure.settle_time(time[window], common[window], start[0], final, 0.010)
-    vcmi = measure.column(table, "xdut.vcmi")
-    vcmi_final = float(measure.sample(time, vcmi, last_update)[0])
-    vcmi_settle = measure.settle_time(time[window], vcmi[window], start[0], vcmi_final, 0.001)
-    print(f"output common mode {final:.4f} V, VCMI {vcmi_final:.4f} V at {last_update * 1e9:.1f} ns")
+    instants, common = measure.before_edges(time, common, clock, vddd / 2, 0.5e-9)
+    _, vcmi = measure.before_edges(time, measure.column(table, "xdut.vcmi"), clock, vddd / 2, 0.5e-9)
+    pre_end = measure.falling_edges(time, measure.column(table, "xdut.pre"), vddd / 2)
+    if pre_end.size != 1 or np.count_nonzero(instants > pre_end[0]) < 3:
+        raise measure.MeasureError("fewer than three clocks after PRE in the record")
+    settle = measure.settle_time(instants, common, start[0], common[-1], 0.010)
+    vcmi_settle = measure.settle_time(instants, vcmi, start[0], vcmi[-1], 0.001)
+    print(f"output common mode {common[-1]:.4f} V, VCMI {vcmi[-1]:.4f} V at {instants[-1] * 1e9:.1f} ns")
     print(f"cm_settle_ns = {settle * 1e9:.2f}")
     print(f"vcmi_settle_ns = {vcmi_settle * 1e9:.2f}")
 

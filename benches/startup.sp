@@ -23,10 +23,10 @@ vin vin_src 0 0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn
+save en clk xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn
 tran 0.5n 0.48u
 rusage everything
 linearize
-wrdata startup.txt en xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn
+wrdata startup.txt en clk xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn
 .endc
 .end

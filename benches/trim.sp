@@ -38,9 +38,10 @@ xcp topp botp cap_cmim w=36.48u l=36.48u
 xcn topn botn cap_cmim w=36.48u l=36.48u
 xwp topp 0 cparasitic c=60f
 xwn topn 0 cparasitic c=60f
-bdac dac 0 v = {span} * (2 * (u(v(bd9)-vddd/2)*512 + u(v(bd8)-vddd/2)*256 + u(v(bd7)-vddd/2)*128
-+ + u(v(bd6)-vddd/2)*64 + u(v(bd5)-vddd/2)*32 + u(v(bd4)-vddd/2)*16 + u(v(bd3)-vddd/2)*8
-+ + u(v(bd2)-vddd/2)*4 + u(v(bd1)-vddd/2)*2 + u(v(bd0)-vddd/2)) - 1024) / 1024
+* linear in the bit levels, so each step follows the bridge's 100 ps edge; a u() step stopped 2 of 40
+* samples with "timestep too small"
+bdac dac 0 v = {span} * (2 * (v(bd9)*512 + v(bd8)*256 + v(bd7)*128 + v(bd6)*64 + v(bd5)*32
++ + v(bd4)*16 + v(bd3)*8 + v(bd2)*4 + v(bd1)*2 + v(bd0)) / {vddd} - 1024) / 1024
 bbotp botp 0 v = 0.5 + v(dac)/2
 bbotn botn 0 v = 0.5 - v(dac)/2
 

@@ -60,6 +60,15 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def before_edges(time, signal, clock, threshold, lead):
+    """(instant, value) of signal lead before every rising edge of clock."""
+    instants = rising_edges(time, clock, threshold) - lead
+    instants = instants[instants >= time[0]]
+    if instants.size == 0:
+        raise MeasureError("no clock edge in the record")
+    return instants, sample(time, signal, instants)
+
+
 def decode_codes(table, vdd, delay=5e-9):
     """(DRDY rise time, DOUT code) for every DRDY pulse; DOUT is read delay after the rise."""
     time = column(table, "time")

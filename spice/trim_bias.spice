@@ -46,6 +46,9 @@ xproff pbias EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * two vbn-diode copies in series, 2.5 uA
 xvbpn0 VBP VBN vbp_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvbpn1 vbp_mid VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The loads also carry the trim units' common-mode current, 16 units a side.
+* two trim units, an eighth of that
+xvbpt VBP trim_bias VSS VSS sg13_lv_nmos w=0.4u l=10u ng=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * 1/8 of one preamp load at 1/8 of its current
 xvbpd VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * A full-size copy runs during PRE to pull the load-gate node down at the same current density.
@@ -56,6 +59,8 @@ xvbpfn0 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p 
 xvbpfn1 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvbpfn2 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvbpfn3 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16 trim units in unit fingers
+xvbpft vbp_fast trim_bias vbp_tail VSS sg13_lv_nmos w=3.2u l=10u ng=16 as=1.1p ad=1.1p ps=9u pd=9u
 * fast copy on in pre only
 xvbpfsw vbp_tail PRE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * joins the copy to vbp
@@ -88,8 +93,8 @@ xwcmoref cmo_ref VSS cparasitic c=5f
 * moderate inversion in pre
 xviia vi_a cmi_ref vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xviib vi_b VCMI vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* static tail, about 0.6 uA
-xvit vi_tail VBN VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* static tail, 5 uA, so the buffer settles within a few clocks after PRE
+xvit vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pre tail, 3 fingers of 5 uA
 xvitf0 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvitf1 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -131,8 +136,8 @@ xcmicap VCMI VSS cap_cmim w=36.5u l=36.5u
 * weak inversion, 1 mS at the output in pre
 xvoia vo_a cmo_ref vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xvoib vo_b VCMO vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* static tail, about 0.6 uA
-xvot vo_tail VBN VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* static tail, 5 uA, so the buffer settles within a few clocks after PRE
+xvot vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pre tail, 6 fingers of 5 uA
 xvotf0 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvotf1 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -116,3 +116,14 @@ def test_threshold_lies_between_the_decisions_in_either_order():
         measure.threshold_from_decisions([1e-3, 2e-3], [1, 1])
     with pytest.raises(measure.MeasureError):
         measure.threshold_from_decisions([1e-3, 2e-3], [1, 0])
+
+
+def test_values_before_rising_clock_edges():
+    time = np.linspace(0, 100e-9, 100001)
+    clock = (np.mod(time, 20e-9) >= 10e-9).astype(float)
+    ramp = time * 1e7
+    instants, values = measure.before_edges(time, ramp, clock, 0.5, 1e-9)
+    assert instants == pytest.approx([9e-9, 29e-9, 49e-9, 69e-9, 89e-9], abs=2e-12)
+    assert values == pytest.approx([0.09, 0.29, 0.49, 0.69, 0.89], abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.before_edges(time, ramp, np.zeros_like(time), 0.5, 1e-9)

@@ -1,0 +1,80 @@
+# pyrwake
+
+pyrwake is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices
+only. It serves a processor's supply-droop and thermal telemetry. It is off between bursts and gives an
+offset-trimmed first code 69 clocks (1.44 us at 48 MHz) after enable, from 1.08 to 1.32 V and -40 to 105 C.
+The input is sampled on the bottom plates of a binary cap_cmim array through bootstrapped switches. The
+comparator is a preamplifier with passive switched-capacitor common-mode feedback, which draws no static
+current, followed by a StrongARM latch. After enable the controller reuses its SAR register to search a 5-bit
+offset trim with the inputs shorted, then converts continuously.
+
+## Block diagram
+
+```
+            VREFP VREFN                               IBIAS
+               |    |                                   |
+ VINP --[bootstrap]--+                          +--------------------+
+ VINN --[bootstrap]--+--> cdac --TOPP/TOPN--> | comparator          |
+ VCMI --[bootstrap]--+    (2 x 1024 units)     |  preamp + SC-CMFB   |--Q--+
+                           ^                    |  StrongARM latch    |     |
+                           | D[9:0], TRACK      +--------------------+     |
+                           |                     ^ VBN VBP VCMO  ^ OUTP/N   |
+                           |                     |               |          |
+                           |                  trim_bias (mirror, references,|
+                           |                  5-bit trim, half-step cell)   |
+                           |                     ^ TRIM, SEARCH, PRE        |
+                           |                     |                          |
+ CLK, EN ---------> controller (rtl/pyrwake_ctrl.sv) <----------------------+
+                           |
+                           +--> DOUT[9:0], DRDY, TRIM[4:0]
+```
+
+| Block | File | Contents |
+|---|---|---|
+| bootstrap | spice/bootstrap.spice | constant-Vgs gate generator with a cap_cmim boost capacitor (three instances) |
+| cdac | spice/cdac.spice | 2 x (512 ... 1 + 1 dummy) cap_cmim units of 1.14 um, input and top-plate switches, reference drivers; written by spice/gen_cdac.py |
+| preamp | spice/preamp.spice | NMOS pair, PMOS loads, equalizer, passive switched-capacitor CMFB with dummy-compensated switches and pre-charge |
+| latch | spice/latch.spice | StrongARM latch and SR latch |
+| comparator | spice/comparator.spice | preamp and latch |
+| trim_bias | spice/trim_bias.spice | bias mirror, VBN, VBP replica, VCMO and VCMI with fast drivers, 5-bit trim and half-step cell |
+| pyrwake | spice/pyrwake.spice | the macro: blocks, kit cells at the controller's pins, the controller co-simulated with Icarus |
+
+The pins, timing and budgets are in doc/design_review.rst and the benches in benches/.
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from a
+`signoff sim signoff/pyrwake.toml BENCH --corner NAME` run of the bench named. No block is drawn yet, so no
+figure comes from an extracted layout, and the real-number model is not built.
+
+| Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Bench |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off command installed on the design machines, which the project
+needs but does not contain. `signoff run signoff/pyrwake.toml` runs every bench at the three corners, the
+mismatch samples and the planted faults, and holds each figure to the locked limits in
+signoff/pyrwake.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list.
+
+## Set-up and use
+
+On a machine with ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 and `signoff`:
+
+```
+make tt      # the whole converter at typical: DC levels and the sine
+make test    # pytest and the whole sign-off
+```
+
+Other targets: `make corners`, `make mc SEEDS=40`, `make wake CORNER=ss TEMP=-40`, `make logic` (the
+controller bench in Icarus) and `make cdac` (rewrites spice/cdac.spice). `make layout`, `drc`, `lvs`, `pex`,
+`model`, `sndr`, `sta` and `datasheet` exit with an error that names the missing part. `.ci/run` installs the
+Python packages (numpy, scipy, pytest), builds the controller and runs `make test`.
+
+## CPU time of the benches
+
+BENCH_TIMES
