@@ -28,8 +28,8 @@ fix taken and the test or run that covers it. A second reading of the plan added
        reference current, so the trim would run with the tail in triode.
      - VBP replica at 1/8 scale. VCMI and VCMO each have a fast driver used only during PRE, which lasts 12
        clocks. The trim starts after PRE.
-     - ``startup`` from power-down with the top plates at 0 V (``cm_settle_ns`` and ``vcmi_settle_ns``);
-       ``trim`` starts every sample from EN rise out of power-down.
+     - ``startup`` from power-down with the top plates at 0 V (``cm_settle_ns`` and ``vcmi_settle_ns``, read
+       at the end of every update phase); ``trim`` starts every sample from EN rise out of power-down.
    * - R3
      - serious
      - With a fixed bias the trim step grows about 1.5 times from -40 C to 105 C, and a truncating search
@@ -81,16 +81,17 @@ fix taken and the test or run that covers it. A second reading of the plan added
    * - C1
      - serious
      - At track start the bottom plates jump by up to 1 V while the top plates are pinned at VCMI through a
-       slower switch, so the bootstrapped top switch can see about 2.1 V at 1.32 V.
-     - D is parked on the MSB-trial code at the end of every conversion, which halves the jump. The weak
-       first track phase is not built.
-     - ``tt`` and ``dc`` print ``switch_stress_v``; the project's row ``switch_stress`` holds it to 1.32 V,
-       the top of the supply range, at every corner.
+       slower switch, so the bootstrapped top switch sees more than the 1.32 V top of the supply range.
+     - D is parked on the MSB-trial code at the end of every conversion, which halves the jump. The weak,
+       unboosted first track phase is not built, and the top switch still reaches 1.36 V at ff, 1.32 V.
+     - ``dc`` prints ``switch_stress_v`` (the largest gate-to-terminal voltage of the top-plate and input
+       switches); the project's row ``switch_stress`` holds it to 1.32 V at every corner and is pending.
    * - C2
      - serious
      - Nothing brought the top plates back to 0 V after EN falls. With D reset to 0 a top plate floats near
        1.7 V on a preamp gate, and PRE then starts with charge to remove.
-     - D resets to the MSB-trial code, so a floating top plate stays within VCMI +- 0.5 V. The VCMI fast
-       driver sinks as well as sources. TOPRST is low in power-down and the top plates are reset by PRE.
+     - D resets to the MSB-trial code, so a top plate left floating when EN falls stays within VCMI +- 0.5 V,
+       inside the lv range, and decays by leakage. The top plates are not switched to 0 V in power-down. PRE
+       closes TOPRST, and the VCMI fast driver, which sinks as well as sources, brings them to VCMI.
      - ``wake``: EN falls in the last bit step of a conversion with VINP near 1.0 V and VINN near 0 V, and
-       returns a clock later with a full-scale sine running.
+       returns a clock later with a full-scale sine running; its first code is within 2 LSB at every corner.

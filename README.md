@@ -39,7 +39,25 @@ offset trim with the inputs shorted, then converts continuously.
 | trim_bias | spice/trim_bias.spice | bias mirror, VBN, VBP replica, VCMO and VCMI with fast drivers, 5-bit trim and half-step cell |
 | pyrwake | spice/pyrwake.spice | the macro: blocks, kit cells at the controller's pins, the controller co-simulated with Icarus |
 
-The pins, timing and budgets are in doc/design_review.rst and the benches in benches/.
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VINP, VINN | analog in | 0 to 1.0 V each, common mode 0.5 V; full scale +-1.0 V differential |
+| VREFP, VREFN | reference | 1.0 V and its return; only the CDAC drivers draw from them |
+| IBIAS | analog in | 10 uA into the macro, off in power-down |
+| CLK | digital in | 48 MHz, 24 clocks a conversion |
+| EN | digital in | high: trim search, then continuous conversion; low: immediate reset and power-down |
+| DOUT[9:0] | digital out | offset binary, floor(512 (1 + Vd/VREFP)) clipped to 0 to 1023 |
+| DRDY | digital out | one-clock pulse with each new code; the first after EN marks the first valid code |
+| TRIM[4:0] | digital out | trim code found at enable |
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and controller supplies, common ground |
+
+After EN rises the controller leaves reset through a 2-flop synchroniser. PRE then holds the CMFB capacitors
+and the preamplifier outputs pre-charged for 12 clocks while the references charge the top plates. The trim
+search takes 5 trials, each the majority of 3 decisions with a half-step cell on, so that it rounds. The first
+conversion follows, and its DRDY comes 69 clocks (1.44 us) after EN. The design review of the plan and the
+failures met while building it are kept in doc/design_review.rst and doc/design_notes.md.
 
 ## Results
 

@@ -25,6 +25,13 @@ the deck and corner that showed them. All come from schematic simulations.
   chgtol 1e-12 was tried and rejected: the offset before trim moved from 0.61 mV to 0.04 mV.
 - **Output pins carried no load worth simulating.** DOUT and DRDY leave the co-simulated controller through
   its bridges, so the kit buffers that drove and loaded them only added devices. They were removed.
+- **Two of 40 trim samples stopped with "timestep too small".** The bench DAC summed u() steps of the bit
+  levels, so the top plates jumped within one time point. It is now linear in the bit levels and follows the
+  bridges' 100 ps edges (trim, tt).
+- **The start-up figure counted the latch kickback.** `cm_settle_ns` was the last time the output common mode
+  left its 10 mV band, and every strobe kicks the preamp outputs by more than that, so the figure was the
+  record's end. The common mode and VCMI are now read once a clock, 0.5 ns before CLK rises, at the end of
+  the update phase where the CM loop has refreshed.
 - **Icarus 13 reads `$isunknown` of a concatenation as 1.** The controller bench reduces with XOR instead.
 - **ngspice's `linearize` takes vectors, not a step.** The grid is the transient's own step.
 
@@ -58,6 +65,20 @@ the deck and corner that showed them. All come from schematic simulations.
   now takes the other phase after both of its inverters.
 
 ## Trim and bias
+
+- **The output common mode fell 15 to 18 mV when PRE ended.** The loads carry the trim units' common-mode
+  current as well as the pair's, 16 units a side, and the VBP replica carried only the pair's share, so the
+  pre-charge switches had supplied the difference (startup, tt). Both replicas now sink trim-unit copies in
+  the same ratio, and the common mode stays within 3 mV of its PRE level.
+- **VCMI and VCMO crept by 6 mV for 400 ns after PRE.** The static buffers ran on 0.6 uA, a time constant of
+  about 190 ns on their decoupling and the top plates. Their static tails are now 5 uA.
+- **Not solved: the references are kicked when PRE ends.** VCMO rises about 45 mV and VCMI about 13 mV for
+  some 60 ns after the boosted tails turn off, which puts `cm_startup` at 317 ns and `vcmi_startup` at 400 ns
+  (startup, tt). Turning the boosted tails off over 20 ns and running VCMO without a boost were tried; neither
+  moved the figures, and the second made the trim at ss worse, so neither was kept.
+- **Not solved: the trim search at ss, -40 C misses.** In some mismatch samples the search ends on 15 or 16
+  while the offset is 1.7 to 3.5 mV, so the first trial was decided wrongly (trim, ss, samples 1, 4 and 7 of
+  8). The cause is not found yet.
 
 - **A PMOS flipped-voltage follower for VCMI put its input device in triode** and drew 7.5 uA instead of
   0.8 uA. Both references use current-mirror amplifier buffers whose tail rises during PRE.
