@@ -58,8 +58,34 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.vgt xdut.topp xdut.topn xdut.vcmi
++ xdut.vgp xdut.vgn vinp vinn
 tran 1n 6.99u
 rusage everything
+* largest gate-to-terminal voltage of the top-plate and input switches, on the simulator's own time points
+let gap_topp = v(xdut.vgt) - v(xdut.topp)
+meas tran stress_topp max gap_topp
+let gap_topn = v(xdut.vgt) - v(xdut.topn)
+meas tran stress_topn max gap_topn
+let gap_vcmi = v(xdut.vgt) - v(xdut.vcmi)
+meas tran stress_vcmi max gap_vcmi
+let gap_inp = v(xdut.vgp) - v(vinp)
+meas tran stress_inp max gap_inp
+let gap_inn = v(xdut.vgn) - v(vinn)
+meas tran stress_inn max gap_inn
+let worst = stress_topp
+if stress_topn > worst
+  let worst = stress_topn
+end
+if stress_vcmi > worst
+  let worst = stress_vcmi
+end
+if stress_inp > worst
+  let worst = stress_inp
+end
+if stress_inn > worst
+  let worst = stress_inn
+end
+echo "switch_stress_v = $&worst"
 linearize
 wrdata dc.txt drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.vgt xdut.topp xdut.topn xdut.vcmi
 .endc

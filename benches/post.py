@@ -15,18 +15,6 @@ SINE_SAMPLES = 64
 WAKE_TOLERANCE_LSB = 2
 
 
-def switch_stress(table):
-    """Largest gate-to-terminal voltage of the top-plate and input switches seen in the record."""
-    worst = 0.0
-    gate = measure.column(table, "xdut.vgt")
-    for terminal in ("xdut.topp", "xdut.topn", "xdut.vcmi"):
-        worst = max(worst, float(np.max(gate - measure.column(table, terminal))))
-    for gate_name, terminal in (("xdut.vgp", "vinp"), ("xdut.vgn", "vinn")):
-        if gate_name in table:
-            worst = max(worst, float(np.max(measure.column(table, gate_name) - measure.column(table, terminal))))
-    return worst
-
-
 def tt(folder, vddd):
     table = measure.read_table(folder / "tt.txt")
     _, codes = measure.decode_codes(table, vddd)
@@ -35,7 +23,6 @@ def tt(folder, vddd):
     codes = codes[:SINE_SAMPLES]
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"sndr_db = {measure.sndr_db(codes, SINE_CYCLES):.3f}")
-    print(f"switch_stress_v = {switch_stress(table):.4f}")
 
 
 def dc(folder, vddd):
@@ -47,7 +34,6 @@ def dc(folder, vddd):
     for expected, code in zip(DC_CODES, codes):
         print(f"level {expected}: code {code}")
     print(f"code_error_lsb = {measure.code_error_lsb(codes, DC_CODES):.0f}")
-    print(f"switch_stress_v = {switch_stress(table):.4f}")
 
 
 def wake(folder, vddd):

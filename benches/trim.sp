@@ -65,7 +65,8 @@ actloutb [deqb dtrim4b dd9b] [eq trim4 bd9] ctrl_outb
 .model ctrl_outb dac_bridge(out_low={vddd} out_high=0 out_undef={vddd} t_rise=100p t_fall=100p)
 xphi phi clk en_src vdda 0 sg13g2_and2_2
 
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* abstol 1e-11: two of 120 samples at ss stopped with "timestep too small" at the default
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12 abstol=1e-11
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,6 +28,31 @@ save drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprs
 + xdut.vgt xdut.vgp xdut.vgn xdut.topp xdut.topn vinp vinn xdut.vcmi
 tran 1n 33.0u
 rusage everything
+* largest gate-to-terminal voltage of the top-plate and input switches, on the simulator's own time points
+let gap_topp = v(xdut.vgt) - v(xdut.topp)
+meas tran stress_topp max gap_topp
+let gap_topn = v(xdut.vgt) - v(xdut.topn)
+meas tran stress_topn max gap_topn
+let gap_vcmi = v(xdut.vgt) - v(xdut.vcmi)
+meas tran stress_vcmi max gap_vcmi
+let gap_inp = v(xdut.vgp) - v(vinp)
+meas tran stress_inp max gap_inp
+let gap_inn = v(xdut.vgn) - v(vinn)
+meas tran stress_inn max gap_inn
+let worst = stress_topp
+if stress_topn > worst
+  let worst = stress_topn
+end
+if stress_vcmi > worst
+  let worst = stress_vcmi
+end
+if stress_inp > worst
+  let worst = stress_inp
+end
+if stress_inn > worst
+  let worst = stress_inn
+end
+echo "switch_stress_v = $&worst"
 linearize
 wrdata tt.txt drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprst
 + xdut.vgt xdut.vgp xdut.vgn xdut.topp xdut.topn vinp vinn xdut.vcmi

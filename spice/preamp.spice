@@ -65,10 +65,10 @@ xeqn OUTP EQ OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xeqp OUTP eqb OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * pre-charge at wake
-* pmos 6u holds the outputs within 10 mV of vcmo against the pair-load mismatch at ss
-xpreon OUTP PRE VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nmos 4u holds the outputs near vcmo at ss, -40 C, while the load gates are still settling
+xpreon OUTP PRE VCMO VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpreop OUTP preb VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpreon2 OUTN PRE VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpreon2 OUTN PRE VCMO VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpreop2 OUTN preb VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * The outputs rising to vcmo at wake push the load gates above vdda through the fixed capacitors,
 * so the gate node needs a pmos to come back down to vbp within pre.

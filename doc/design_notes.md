@@ -28,6 +28,9 @@ the deck and corner that showed them. All come from schematic simulations.
 - **Two of 40 trim samples stopped with "timestep too small".** The bench DAC summed u() steps of the bit
   levels, so the top plates jumped within one time point. It is now linear in the bit levels and follows the
   bridges' 100 ps edges (trim, tt).
+- **Two of 120 trim samples at ss still stopped with "timestep too small"** after the bench DAC was made
+  smooth (samples 17 and 38). abstol 1e-11 in the trim deck lets both finish, and a run of sample 17 with a
+  0.5 ns step limit instead gave the same offsets to 0.1 uV.
 - **The start-up figure counted the latch kickback.** `cm_settle_ns` was the last time the output common mode
   left its 10 mV band, and every strobe kicks the preamp outputs by more than that, so the figure was the
   record's end. The common mode and VCMI are now read once a clock, 0.5 ns before CLK rises, at the end of
@@ -47,6 +50,8 @@ the deck and corner that showed them. All come from schematic simulations.
 - **The bootstrap pull-down cascode node floated** and left VIN + Vth across the cascode. An NMOS gated by VG
   now holds that node near VDDA. A first try with a PMOS gated by TRACKB pre-charged VG to 0.5 V while the
   drivers were still on.
+- **The switch stress was read on a 1 ns grid**, which the track-start kick outlasts by little, so
+  `switch_stress_v` could read low. The decks now take the maximum over the simulator's own time points.
 - **The track-start kick reached 1.50 V gate-to-drain on 2 um top switches at ff.** 4 um switches bring it to
   1.47 V. It is not solved (see the design review, C1).
 
@@ -76,10 +81,11 @@ the deck and corner that showed them. All come from schematic simulations.
   some 60 ns after the boosted tails turn off, which puts `cm_startup` at 317 ns and `vcmi_startup` at 400 ns
   (startup, tt). Turning the boosted tails off over 20 ns and running VCMO without a boost were tried; neither
   moved the figures, and the second made the trim at ss worse, so neither was kept.
-- **Not solved: the trim search at ss, -40 C misses.** In some mismatch samples the search ends on 15 or 16
-  while the offset is 1.7 to 3.5 mV, so the first trial was decided wrongly (trim, ss, samples 1, 4 and 7 of
-  8). The cause is not found yet.
-
+- **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
+  below VCMO at the end of PRE, because the 1 um NMOS pre-charge switch at 0.54 V is nearly off there while
+  the load gates are still settling. The fixed CMFB capacitors then took the wrong charge, and the output
+  common mode crept up through the whole search, so the latch offset moved under it (trim, ss, samples 1,
+  4 and 7). The NMOS pre-charge switches are now 4 um, and samples 1 to 5 at ss end within 0.3 mV.
 - **A PMOS flipped-voltage follower for VCMI put its input device in triode** and drew 7.5 uA instead of
   0.8 uA. Both references use current-mirror amplifier buffers whose tail rises during PRE.
 - **A narrow 0.4/1 um NMOS mirror moved the rail and Iu by 25 % over corners.** Five 2/1 um VBN copies in
