@@ -83,7 +83,8 @@ fix taken and the test or run that covers it. A second reading of the plan added
      - At track start the bottom plates jump by up to 1 V while the top plates are pinned at VCMI through a
        slower switch, so the bootstrapped top switch sees more than the 1.32 V top of the supply range.
      - D is parked on the MSB-trial code at the end of every conversion, which halves the jump. The weak,
-       unboosted first track phase is not built, and the top switch still reaches 1.36 V at ff, 1.32 V.
+       unboosted first track phase is not built, and the top switch still reaches 1.47 V at ff and 1.36 V at
+       tt.
      - ``dc`` prints ``switch_stress_v`` (the largest gate-to-terminal voltage of the top-plate and input
        switches); the project's row ``switch_stress`` holds it to 1.32 V at every corner and is pending.
    * - C2

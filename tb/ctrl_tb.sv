@@ -57,15 +57,19 @@ module ctrl_tb;
     endfunction
 
     // wake from EN rise just before a clock edge; returns clocks to the first DRDY
-    task automatic wake(output int clocks);
-        @(negedge clk);
-        #(PERIOD / 4) en = 1'b1;
+    task automatic clocks_to_drdy(output int clocks);
         clocks = 0;
         while (!drdy) begin
             @(posedge clk);
             clocks++;
             #0.1;
         end
+    endtask
+
+    task automatic wake(output int clocks);
+        @(negedge clk);
+        #(PERIOD / 4) en = 1'b1;
+        clocks_to_drdy(clocks);
     endtask
 
     task automatic next_code(output logic [9:0] code);
@@ -130,12 +134,7 @@ module ctrl_tb;
         #5 en = 1'b1;
         #0.1 check(!pre && !track && !toprst && d == 10'b10_0000_0000, "short EN pulse resets at once");
         drdy_count = 0;
-        clocks = 0;
-        while (!drdy) begin
-            @(posedge clk);
-            clocks++;
-            #0.1;
-        end
+        clocks_to_drdy(clocks);
         check(drdy_count == 0 && clocks >= 68 && clocks <= 70,
               $sformatf("after short EN pulse: DRDY after %0d clocks", clocks));
 

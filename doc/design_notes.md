@@ -92,3 +92,11 @@ the deck and corner that showed them. All come from schematic simulations.
   series give 0.178, 0.189 and 0.200 of 5 uA.
 - **The trim bias line charged 1.6 pF of unit gates from 0.72 uA**, so Iu was 25 % low in the first trial.
   Units are 0.2/10 um and the bias line carries 1.44 uA.
+
+## Crossings of the ranges
+
+The short benches were run once outside CI at ss, -40 C with 1.32 V, and at ff, 105 C with 1.08 V
+(schematic, nominal die). The CM loop keeps 69.5 and 69.6 degrees. At ss with 1.32 V the trim leaves 0.02 mV
+and the output common mode settles in 192 ns. At ff with 1.08 V the trim ends on 15 instead of 16 and leaves
+1.19 mV, one step off, so the rounding does not hold there; the cause is not found yet. The start-up misses
+there as at tt (317 ns). Passives against transistors and the input common-mode range are not run yet.
