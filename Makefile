@@ -31,7 +31,7 @@ build/rtl/trim_cosim.vvp: $(RTL) benches/trim_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 cdac:
-	$(PYTHON) spice/gen_cdac.py -o spice/cdac.spice
+	$(PYTHON) spice/gen_cdac.py
 
 # whole converter at typical: the DC level set and the sine
 tt: rtl

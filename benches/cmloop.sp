@@ -6,7 +6,7 @@ pyrwake cmloop: preamp common-mode loop gain and cross-mode gains
 
 vdda vdda 0 {vdd}
 
-* bias as trim_bias builds it
+* bias near what trim_bias builds; the VBP replica's two trim-unit copies (about 0.4 uA) are left out
 ibn vdda vbn 5u
 xdn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibp vbp 0 2.5u

@@ -17,6 +17,6 @@ module trim_cosim (
     logic [4:0] trim_out;
     assign trim_out = in[0] ? 5'b1_0000 : trim;
 
-    // outputs that reset high leave inverted and pass an inverting kit cell, as in the macro
+    // outputs that reset high leave inverted, as in the macro, and the bench's inverting bridge restores them
     assign out = {toprst, !eq, pre, strb, search, !trim_out[4], trim_out[3:0], !d[9], d[8:0], trim};
 endmodule

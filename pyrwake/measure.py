@@ -153,13 +153,3 @@ def threshold_from_decisions(inputs, decisions):
         raise MeasureError("decisions are not monotonic in the input")
     return float((upper + lower) / 2)
 
-
-def average_power(time, currents, voltages, start, stop):
-    """Mean power drawn from supplies between start and stop."""
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError("power window holds fewer than two samples")
-    total = np.zeros(np.count_nonzero(window))
-    for current, voltage in zip(currents, voltages):
-        total += np.asarray(current)[window] * voltage
-    return float(np.trapezoid(total, time[window]) / (time[window][-1] - time[window][0]))
