@@ -27,8 +27,8 @@ xbclk clk clk_src vbench 0 sg13g2_buf_4
 xben en en_src vbench 0 sg13g2_buf_4
 
 * comparator, trim and bias, top-plate reset
-xcmp topp topn q qb eq phi pre strb vbp vcmo vbn vdda 0 outp outn comparator
-xbias ibias en pre search trim4 trim3 trim2 trim1 trim0 outp outn vbn vbp vcmo vcmi vdda 0 trim_bias
+xcmp topp topn q qb eq phi boost strb vbp vcmo vbn vdda 0 outp outn comparator
+xbias ibias en pre search trim4 trim3 trim2 trim1 trim0 outp outn vbn vbp vcmo vcmi boost vdda 0 trim_bias
 xbst vcmi vgt toprst vdda 0 bootstrap
 xtopp topp vgt vcmi 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtopn topn vgt vcmi 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

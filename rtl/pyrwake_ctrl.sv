@@ -18,6 +18,8 @@ module pyrwake_ctrl (
 
     localparam logic [1:0] PHASE_PRE = 2'd0, PHASE_TRIM = 2'd1, PHASE_CONV = 2'd2;
     localparam logic [4:0] PRE_LAST = 5'd11, TRIM_LAST = 5'd29, CONV_LAST = 5'd23;
+    // search also ends the reference boost in trim_bias, 60 ns before pre ends
+    localparam logic [4:0] BOOST_LAST = 5'd7;
     localparam logic [9:0] MSB_TRIAL = 10'b10_0000_0000;
     localparam logic [4:0] TRIM_ZERO = 5'b1_0000;
 
@@ -99,7 +101,7 @@ module pyrwake_ctrl (
                 PHASE_PRE: begin
                     update_fall <= 1'b1;
                     decide_fall <= 1'b0;
-                    search      <= cycle == PRE_LAST;
+                    search      <= cycle > BOOST_LAST;
                 end
                 PHASE_TRIM: begin
                     update_fall <= cycle[0];

@@ -32,14 +32,4 @@ xqb1 QB outn VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xqb2 QB Q VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqb3 QB outn sqb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqb4 sqb Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-xwoutp outp VSS cparasitic c=2f
-xwoutn outn VSS cparasitic c=2f
-xwmidp midp VSS cparasitic c=1f
-xwmidn midn VSS cparasitic c=1f
-xwtail tail VSS cparasitic c=1f
-xwq Q VSS cparasitic c=3f
-xwqb QB VSS cparasitic c=3f
-
 .ends latch

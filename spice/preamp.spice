@@ -49,6 +49,15 @@ xs2tnp ctopn p2b OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8
 xs2bp cbotp p2 gate VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2bn cbotn p2 gate VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* cc bottom plates held at vbp in pre
+* Vcmo rising at wake lifts the bottom plates above vdda through cc, where the nmos switches
+* can't hold them. The pmos takes that excursion and the nmos holds the plates at ss.
+* minimum, only holds the plates
+xclamppp cbotp preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclamppn cbotp PRE VBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclampnp cbotn preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclampnn cbotn PRE VBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * dummies on the amplifier side
 * half of the switch beside them
 xd2tpn OUTP p2b OUTP VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
@@ -73,7 +82,8 @@ xpreop2 OUTN preb VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=
 * The outputs rising to vcmo at wake push the load gates above vdda through the fixed capacitors,
 * so the gate node needs a pmos to come back down to vbp within pre.
 * transmission gate, 1.1 pF from 1.4 v to vbp in under 100 ns
-xpregn gate PRE VBP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nmos 4u, because at ss and -40 C vbp sits near 0.45 v and the pmos is off
+xpregn gate PRE VBP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpregp gate preb VBP VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The load gates float in power-down, because phi is low and nothing else holds them.
@@ -113,17 +123,4 @@ xiep eqb EQ VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.
 * minimum, pre changes once a wake
 xipn preb PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xipp preb PRE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* wire loads
-xwoutp OUTP VSS cparasitic c=10f
-xwoutn OUTN VSS cparasitic c=10f
-xwgate gate VSS cparasitic c=10f
-xwtail tail VSS cparasitic c=5f
-xwctopp ctopp VSS cparasitic c=3f
-xwctopn ctopn VSS cparasitic c=3f
-xwcbotp cbotp VSS cparasitic c=3f
-xwcbotn cbotn VSS cparasitic c=3f
-xwp1 p1 VSS cparasitic c=3f
-xwp2 p2 VSS cparasitic c=3f
-
 .ends preamp

@@ -11,9 +11,9 @@ xbst vcmi vgt toprst VDDA VSS bootstrap
 
 xdac VINP VINN vgp vgn vgt topp topn vcmi track d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 VREFP VREFN VDDA VSS cdac
 
-xcmp topp topn q qb eq phi pre strb vbp vcmo vbn VDDA VSS outp outn comparator
+xcmp topp topn q qb eq phi boost strb vbp vcmo vbn VDDA VSS outp outn comparator
 
-xbias IBIAS en_analog pre search TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 outp outn vbn vbp vcmo vcmi VDDA VSS trim_bias
+xbias IBIAS en_analog pre search TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 outp outn vbn vbp vcmo vcmi boost VDDA VSS trim_bias
 
 * wire loads between blocks
 xwvcmi vcmi VSS cparasitic c=20f

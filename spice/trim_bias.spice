@@ -1,6 +1,6 @@
-.subckt trim_bias IBIAS EN PRE SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBN VBP VCMO VCMI VDDA VSS
+.subckt trim_bias IBIAS EN PRE SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBN VBP VCMO VCMI BOOST VDDA VSS
 
-* Iu is an eighth of the rail current (about 0.94 uA) times wtrim/2u.
+* Iu is an eighth of a rail finger's current (about 0.94 uA) times wtrim/2u.
 .param wtrim=3.06u
 
 * control complements
@@ -9,6 +9,27 @@ xien_bn en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xien_bp en_b EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xipre_bn pre_b PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xipre_bp pre_b PRE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* reference boost and preamp pre-charge, from pre until search rises
+* The controller raises search 8.5 clocks into pre, so the boost ends about 60 ns before pre does.
+* The preamp outputs are released with it, and the cm loop settles before the trim search starts.
+* boost = nor(pre_b, search), 2x for the preamp's pre-charge gates
+xbstn1 BOOST pre_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbstn2 BOOST SEARCH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbstp1 bst_mid pre_b VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xbstp2 BOOST SEARCH bst_mid VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xibstn boost_b BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xibstp boost_b BOOST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The boost fingers are switched at their gates. Switching their sources coupled each source step
+* through cgs into vbn and kicked every tail on it, the preamp's and the vcmi buffer's among them.
+* small transmission gate from vbn, so that opening it injects little charge into vbn
+xbstgn vbn_boost BOOST VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbstgp vbn_boost boost_b VBN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* turns the boost fingers off over about 20 ns
+* A step in the vcmo buffer's tail kicked vcmo by 45 mV, and the cm loop took it in through cc.
+xbstoff vbn_boost boost_b VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* trim complements
 xitrim_b4n trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xitrim_b4p trim_b4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xitrim_b3n trim_b3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -31,14 +52,11 @@ xbn2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos bias rail
-* Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device.
-xprn0 pbias VBN rail1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn1 rail1 VBN rail2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn2 rail2 VBN rail3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn3 rail3 VBN rail4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn4 rail4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* rail diode, 1 uA
-xprd pbias pbias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* one vbn-diode copy, 5 uA
+* The rail runs at 5 uA so that it settles within the boost under the trim source's gate.
+xprn0 pbias VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail diode, five 2u/2u fingers at 1 uA each
+xprd pbias pbias VDDA VDDA sg13_lv_pmos w=10u l=2u ng=5 as=2.04p ad=1.7p ps=13.4u pd=10.72u
 * holds the rail off in power-down
 xproff pbias EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -51,27 +69,39 @@ xvbpn1 vbp_mid VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xvbpt VBP trim_bias VSS VSS sg13_lv_nmos w=0.4u l=10u ng=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * 1/8 of one preamp load at 1/8 of its current
 xvbpd VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* A full-size copy runs during PRE to pull the load-gate node down at the same current density.
+* A full-size copy runs during the boost to pull the load-gate node down at the wake.
 * one preamp load, 20 uA
 xvbpfd vbp_fast VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-* 5 uA finger, four make 20 uA
-xvbpfn0 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn1 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn2 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn3 vbp_fast VBN vbp_tail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 16 trim units in unit fingers
-xvbpft vbp_fast trim_bias vbp_tail VSS sg13_lv_nmos w=3.2u l=10u ng=16 as=1.1p ad=1.1p ps=9u pd=9u
-* fast copy on in pre only
-xvbpfsw vbp_tail PRE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* joins the copy to vbp
-xvbpfc vbp_fast PRE VBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* eight copies of the replica's series pair, 20 uA
+* The copy repeats the replica exactly, so that vbp keeps its value when the copy leaves.
+xvbpfn0 vbp_fast vbn_boost vbpf_mid0 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm0 vbpf_mid0 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn1 vbp_fast vbn_boost vbpf_mid1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm1 vbpf_mid1 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn2 vbp_fast vbn_boost vbpf_mid2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm2 vbpf_mid2 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn3 vbp_fast vbn_boost vbpf_mid3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm3 vbpf_mid3 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn4 vbp_fast vbn_boost vbpf_mid4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm4 vbpf_mid4 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn5 vbp_fast vbn_boost vbpf_mid5 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm5 vbpf_mid5 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn6 vbp_fast vbn_boost vbpf_mid6 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm6 vbpf_mid6 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn7 vbp_fast vbn_boost vbpf_mid7 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm7 vbpf_mid7 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16 trim units in unit fingers, eight times the replica's two
+* They stay on, switched at no terminal, so that the trim line takes no kick when the boost ends.
+xvbpft vbp_fast trim_bias VSS VSS sg13_lv_nmos w=3.2u l=10u ng=16 as=1.1p ad=1.1p ps=9u pd=9u
+* joins the copy to vbp, 8u because at ss vbp sits near 0.45 v
+xvbpfc vbp_fast BOOST VBP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * vbp to vdda in power-down
 xvbpoff VBP EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * decoupling, about 0.6 pF
 xvbpcap VBP VSS cap_cmim w=20u l=20u
 
 * vcmi reference
-* 1 uA, copy of the rail diode
+* 1 uA, copy of one rail finger
 xcmisrc cmi_ref pbias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 1/20 of one preamp input device at 1/20 of its current
 xcmia cmi_ref cmi_ref cmi_res VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -90,17 +120,14 @@ xcmobot cmo_bot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xwcmoref cmo_ref VSS cparasitic c=5f
 
 * vcmi buffer
-* moderate inversion in pre
+* moderate inversion
 xviia vi_a cmi_ref vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xviib vi_b VCMI vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* static tail, 5 uA, so the buffer settles within a few clocks after PRE
+* static tail, 3 fingers of 5 uA, never switched
+* A boost here left a shift of 2 mV and a slow kick, against the 1 mV that vcmi must settle to.
 xvit vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pre tail, 3 fingers of 5 uA
-xvitf0 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvitf1 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvitf2 vi_tail VBN vi_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pre only
-xvitsw vi_sw PRE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvit1 vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvit2 vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode
 xvipa vi_a vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode
@@ -109,7 +136,7 @@ xvipb vi_b vi_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 xvipc vi_c vi_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * mirror diode, long against dibl, wide for headroom in pre
 xvinc vi_c vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* four copies of the load diode, 30 uA in pre
+* four copies of the load diode, 30 uA
 xviup0 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xviup1 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xviup2 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -133,20 +160,15 @@ xcmioff VCMI en_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xcmicap VCMI VSS cap_cmim w=36.5u l=36.5u
 
 * vcmo buffer
-* weak inversion, 1 mS at the output in pre
+* weak inversion
 xvoia vo_a cmo_ref vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xvoib vo_b VCMO vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* static tail, 5 uA, so the buffer settles within a few clocks after PRE
+* static tail, 3 fingers of 5 uA, never switched
+* A boost here raised vo_tail by 50 mV when it ended, which cgs of xvoia carried onto cmo_ref,
+* a 270 kohm node, and vcmo followed it by 45 mV.
 xvot vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pre tail, 6 fingers of 5 uA
-xvotf0 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvotf1 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvotf2 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvotf3 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvotf4 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvotf5 vo_tail VBN vo_sw VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pre only
-xvotsw vo_sw PRE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xvot1 vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvot2 vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode
 xvopa vo_a vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode
@@ -155,7 +177,7 @@ xvopb vo_b vo_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 xvopc vo_c vo_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * mirror diode, long against dibl, wide for headroom in pre
 xvonc vo_c vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* four copies of the load diode, 60 uA in pre
+* four copies of the load diode, 30 uA
 xvoup0 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvoup1 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvoup2 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -179,9 +201,9 @@ xcmooff VCMO en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xcmocap VCMO VSS cap_cmim w=36.5u l=36.5u
 
 * trim unit bias
-* eight units' worth of current, set by wtrim
-xtrs trim_bias pbias VDDA VDDA sg13_lv_pmos w={wtrim} l=2u ng=1 as={wtrim*0.34u} ad={wtrim*0.34u} ps={2*(wtrim+0.34u)} pd={2*(wtrim+0.34u)}
-* Eight diode units keep the bias line settled within PRE despite 33 unit gates.
+* thirty-two units' worth of current, set by wtrim, four fingers
+xtrs trim_bias pbias VDDA VDDA sg13_lv_pmos w={4*wtrim} l=2u ng=4 as={wtrim*0.85u} ad={wtrim*0.68u} ps={5*wtrim+1.7u} pd={4*wtrim+1.36u}
+* Thirty-two diode units settle the line within pre. With eight it took over 300 ns at ss.
 * unit copies
 xtrd0 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xtrd1 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -191,6 +213,30 @@ xtrd4 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.
 xtrd5 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xtrd6 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xtrd7 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd8 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd9 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd10 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd11 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd12 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd13 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd14 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd15 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd16 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd17 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd18 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd19 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd20 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd21 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd22 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd23 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd24 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd25 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd26 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd27 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd28 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd29 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd30 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xtrd31 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * units off in power-down
 xtroff trim_bias en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -260,6 +306,7 @@ xshp OUTP SEARCH half VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 xwpbias pbias VSS cparasitic c=5f
 xwtrimbias trim_bias VSS cparasitic c=20f
 xwvbpfast vbp_fast VSS cparasitic c=3f
+xwvbnboost vbn_boost VSS cparasitic c=5f
 xwcmires cmi_res VSS cparasitic c=3f
 xwvitail vi_tail VSS cparasitic c=3f
 xwvotail vo_tail VSS cparasitic c=5f
