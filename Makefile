@@ -15,7 +15,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 RTL := rtl/pyrwake_ctrl.sv
 VVP := build/rtl/pyrwake.vvp build/rtl/trim_cosim.vvp
 
-.PHONY: all rtl cdac tt corners wake mc test pytest signoff logic layout drc lvs pex model sndr sta datasheet clean
+.PHONY: all rtl cdac tt corners wake mc test pytest signoff logic layout rules drc lvs pex model sndr sta datasheet clean scan
 
 all: rtl
 
@@ -54,18 +54,33 @@ mc: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/comparator.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: rtl pytest signoff
+test: rtl pytest rules signoff
 
 logic: $(RTL) tb/ctrl_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/ctrl_tb.vvp $^
 	vvp -n build/logic/ctrl_tb.vvp
 
-layout drc lvs pex:
-	@echo "make $@: the comparator core has no layout yet (layout/comparator.py is not written)"; exit 1
+# comparator core, drawn into build/layout
+layout:
+	$(PYTHON) layout/comparator.py
+
+# LU.b and the wide-metal spacings, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/preamp.gds build/layout/latch.gds
+
+drc: layout
+	$(SIGNOFF) run signoff/comparator.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/comparator.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/comparator.toml preamp latch
 
 model sndr:
 	@echo "make $@: the real-number model is not built yet (no model/ sources)"; exit 1
@@ -78,3 +93,8 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# terminal voltages of every MOS over the wake bench at ff
+scan: rtl
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(FF)
+	$(PYTHON) -m pyrwake.devscan --run build/signoff/pyrwake.sim.wake/spec/wake/$(FF)

@@ -2,26 +2,27 @@ pyrwake cmloop: preamp common-mode loop gain and cross-mode gains
 .include spice/preamp.spice
 .include spice/latch.spice
 .include spice/comparator.spice
+.include spice/trim_bias.spice
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 
 vdda vdda 0 {vdd}
 
-* bias near what trim_bias builds; the VBP replica's two trim-unit copies (about 0.4 uA) are left out
-ibn vdda vbn 5u
-xdn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibp vbp 0 2.5u
-xdp vbp vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-vcmo vcmo 0 0.6
+* bias, references and trim from trim_bias itself, the trim at mid-scale
+vibias vdda ibias {ibias}
+ven en 0 {vdd}
+vlow low 0 0
+xbias ibias en low low low vdda vdda vdda vdda outp outn vbn vbp vcmo vcmi boost vdda 0 trim_bias
 
 * inputs at vcmi
-vic ic 0 0.7 ac 0
 vid id 0 0 ac 0
+vic ic vcmi 0 ac 0
 einp inp ic id 0 0.5
 einn inn ic id 0 -0.5
 
-* switches held with phi low, eq and pre low, latch in reset
+* switches held, phi low and then high, eq and pre low, latch in reset
 veq eqs 0 0
-vphi phi 0 0
+vsel sel 0 0
+bphi phi 0 v={vdd}*v(sel)
 vpre pre 0 0
 vstrb strb 0 0
 xcomp inp inn q qb eqs phi pre strb vbp vcmo vbn vdda 0 outp outn comparator
@@ -41,38 +42,53 @@ choldn outn 0 1e-18
 .control
 set num_threads=1
 
-* loop gain
-alter @iinject[acmag] = 1
-ac dec 20 1k 10g
-let vfree = v(xcomp.xpre.gate)
-alter choldp = 1
-alter choldn = 1
-ac dec 20 1k 10g
-let tloop = v(xcomp.xpre.gate) / ac1.vfree - 1
-let tmag = abs(tloop)
-let tphase = 180 / pi * cph(tloop)
+* loop gain in each held phase, cc across the fixed capacitors (phi low) and on the references (phi high)
+let pmmin = 1000
+let phases = 0
+foreach state 0 1
+  alter vsel dc = $state
+  alter choldp = 1e-18
+  alter choldn = 1e-18
+  alter @iinject[acmag] = 1
+  ac dec 20 1k 10g
+  let vfree = v(xcomp.xpre.gate)
+  set freeplot = $curplot
+  alter choldp = 1
+  alter choldn = 1
+  ac dec 20 1k 10g
+  let tloop = v(xcomp.xpre.gate) / {$freeplot}.vfree - 1
+  let tmag = abs(tloop)
+  let tphase = 180 / pi * cph(tloop)
 
-* first fall of the loop gain through 1, interpolated on log magnitude
-let npoints = length(tmag)
-let k = 0
-let found = 0
-while k < npoints - 1
-  if found = 0
-    if tmag[k] >= 1
-      if tmag[k+1] < 1
-        let a = ln(tmag[k])
-        let b = ln(tmag[k+1])
-        let frac = a / (a - b)
-        let phasecross = tphase[k] + frac * (tphase[k+1] - tphase[k])
-        let pm = 180 + phasecross
-        let found = 1
+  * first fall of the loop gain through 1, interpolated on log magnitude
+  let npoints = length(tmag)
+  let k = 0
+  let found = 0
+  while k < npoints - 1
+    if found = 0
+      if tmag[k] >= 1
+        if tmag[k+1] < 1
+          let a = ln(tmag[k])
+          let b = ln(tmag[k+1])
+          let frac = a / (a - b)
+          let phasecross = tphase[k] + frac * (tphase[k+1] - tphase[k])
+          let pm = 180 + phasecross
+          let found = 1
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
+  if found = 1
+    echo "pm_phi$state = $&pm"
+    let phases = phases + 1
+    if pm < pmmin
+      let pmmin = pm
+    end
+  end
 end
-if found = 1
-  echo "pm_deg = $&pm"
+if phases = 2
+  echo "pm_deg = $&pmmin"
 end
 
 * cross-mode gains

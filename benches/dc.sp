@@ -1,4 +1,4 @@
-pyrwake dc: twelve code centres, extremes back to back, whole converter on transistors
+pyrwake dc: twelve code centres, extremes back to back, then eight levels across mid-scale, whole converter on transistors
 .include spice/bootstrap.spice
 .include spice/cdac.spice
 .include spice/preamp.spice
@@ -24,6 +24,15 @@ pyrwake dc: twelve code centres, extremes back to back, whole converter on trans
 .param vd9 = {(((523+0.5)/512)-1)*vref}
 .param vd10 = {(((511+0.5)/512)-1)*vref}
 .param vd11 = {(((512+0.5)/512)-1)*vref}
+* eight levels a quarter of an LSB apart across the mid-scale transitions, for the converter's offset
+.param vd12 = {-0.875*vref/512}
+.param vd13 = {-0.625*vref/512}
+.param vd14 = {-0.375*vref/512}
+.param vd15 = {-0.125*vref/512}
+.param vd16 = {0.125*vref/512}
+.param vd17 = {0.375*vref/512}
+.param vd18 = {0.625*vref/512}
+.param vd19 = {0.875*vref/512}
 
 vclk clk_src 0 pulse(0 {vddd} 10n 200p 200p {tclk/2-200p} {tclk})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
@@ -38,7 +47,15 @@ vip vip_src 0 pwl(0 {0.5+vd0/2}
 + {tfirst+224*tclk} {0.5+vd7/2} {tfirst+224*tclk+1n} {0.5+vd8/2}
 + {tfirst+248*tclk} {0.5+vd8/2} {tfirst+248*tclk+1n} {0.5+vd9/2}
 + {tfirst+272*tclk} {0.5+vd9/2} {tfirst+272*tclk+1n} {0.5+vd10/2}
-+ {tfirst+296*tclk} {0.5+vd10/2} {tfirst+296*tclk+1n} {0.5+vd11/2})
++ {tfirst+296*tclk} {0.5+vd10/2} {tfirst+296*tclk+1n} {0.5+vd11/2}
++ {tfirst+320*tclk} {0.5+vd11/2} {tfirst+320*tclk+1n} {0.5+vd12/2}
++ {tfirst+344*tclk} {0.5+vd12/2} {tfirst+344*tclk+1n} {0.5+vd13/2}
++ {tfirst+368*tclk} {0.5+vd13/2} {tfirst+368*tclk+1n} {0.5+vd14/2}
++ {tfirst+392*tclk} {0.5+vd14/2} {tfirst+392*tclk+1n} {0.5+vd15/2}
++ {tfirst+416*tclk} {0.5+vd15/2} {tfirst+416*tclk+1n} {0.5+vd16/2}
++ {tfirst+440*tclk} {0.5+vd16/2} {tfirst+440*tclk+1n} {0.5+vd17/2}
++ {tfirst+464*tclk} {0.5+vd17/2} {tfirst+464*tclk+1n} {0.5+vd18/2}
++ {tfirst+488*tclk} {0.5+vd18/2} {tfirst+488*tclk+1n} {0.5+vd19/2})
 vin vin_src 0 pwl(0 {0.5-vd0/2}
 + {tfirst+56*tclk} {0.5-vd0/2} {tfirst+56*tclk+1n} {0.5-vd1/2}
 + {tfirst+80*tclk} {0.5-vd1/2} {tfirst+80*tclk+1n} {0.5-vd2/2}
@@ -50,7 +67,15 @@ vin vin_src 0 pwl(0 {0.5-vd0/2}
 + {tfirst+224*tclk} {0.5-vd7/2} {tfirst+224*tclk+1n} {0.5-vd8/2}
 + {tfirst+248*tclk} {0.5-vd8/2} {tfirst+248*tclk+1n} {0.5-vd9/2}
 + {tfirst+272*tclk} {0.5-vd9/2} {tfirst+272*tclk+1n} {0.5-vd10/2}
-+ {tfirst+296*tclk} {0.5-vd10/2} {tfirst+296*tclk+1n} {0.5-vd11/2})
++ {tfirst+296*tclk} {0.5-vd10/2} {tfirst+296*tclk+1n} {0.5-vd11/2}
++ {tfirst+320*tclk} {0.5-vd11/2} {tfirst+320*tclk+1n} {0.5-vd12/2}
++ {tfirst+344*tclk} {0.5-vd12/2} {tfirst+344*tclk+1n} {0.5-vd13/2}
++ {tfirst+368*tclk} {0.5-vd13/2} {tfirst+368*tclk+1n} {0.5-vd14/2}
++ {tfirst+392*tclk} {0.5-vd14/2} {tfirst+392*tclk+1n} {0.5-vd15/2}
++ {tfirst+416*tclk} {0.5-vd15/2} {tfirst+416*tclk+1n} {0.5-vd16/2}
++ {tfirst+440*tclk} {0.5-vd16/2} {tfirst+440*tclk+1n} {0.5-vd17/2}
++ {tfirst+464*tclk} {0.5-vd17/2} {tfirst+464*tclk+1n} {0.5-vd18/2}
++ {tfirst+488*tclk} {0.5-vd18/2} {tfirst+488*tclk+1n} {0.5-vd19/2})
 
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 .control
@@ -59,7 +84,7 @@ set wr_singlescale
 set wr_vecnames
 save drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.vgt xdut.topp xdut.topn xdut.vcmi
 + xdut.vgp xdut.vgn vinp vinn
-tran 1n 6.99u
+tran 1n 10.99u
 rusage everything
 * largest gate-to-terminal voltage of the top-plate and input switches, on the simulator's own time points
 let gap_topp = v(xdut.vgt) - v(xdut.topp)

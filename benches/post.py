@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pyrwake import measure  # noqa: E402
 
 DC_CODES = [5, 1018, 128, 896, 256, 768, 384, 640, 500, 523, 511, 512]
+OFFSET_LEVELS_LSB = [-0.875 + 0.25 * k for k in range(8)]
 SINE_CYCLES = 29
 SINE_SAMPLES = 64
 WAKE_TOLERANCE_LSB = 2
@@ -28,12 +29,19 @@ def tt(folder, vddd):
 def dc(folder, vddd):
     table = measure.read_table(folder / "dc.txt")
     _, codes = measure.decode_codes(table, vddd)
-    if codes.size < len(DC_CODES):
-        raise measure.MeasureError(f"{codes.size} codes, {len(DC_CODES)} needed")
-    codes = codes[:len(DC_CODES)]
-    for expected, code in zip(DC_CODES, codes):
+    needed = len(DC_CODES) + len(OFFSET_LEVELS_LSB)
+    if codes.size < needed:
+        raise measure.MeasureError(f"{codes.size} codes, {needed} needed")
+    centres = codes[:len(DC_CODES)]
+    for expected, code in zip(DC_CODES, centres):
         print(f"level {expected}: code {code}")
-    print(f"code_error_lsb = {measure.code_error_lsb(codes, DC_CODES):.0f}")
+    print(f"code_error_lsb = {measure.code_error_lsb(centres, DC_CODES):.0f}")
+    near = codes[len(DC_CODES):needed]
+    for level, code in zip(OFFSET_LEVELS_LSB, near):
+        print(f"level {level:+.3f} LSB: code {code}")
+    offset, misfits = measure.converter_offset_lsb(OFFSET_LEVELS_LSB, near)
+    print(f"converter offset {offset:+.3f} LSB (+-0.125), {misfits} of {len(near)} codes off the fit")
+    print(f"converter_offset_mv = {abs(offset) * measure.LSB * 1e3:.3f}")
 
 
 def wake(folder, vddd):
@@ -51,6 +59,10 @@ def wake(folder, vddd):
             print(f"{case}: no DRDY after EN")
             continue
         first = after[0]
+        trims = np.array([measure.sample(time, measure.column(table, f"trim{bit}"), ready[first])[0] for bit in range(5)])
+        if np.any(np.abs(trims - vddd / 2) < 0.3 * vddd):
+            raise measure.MeasureError(f"{case}: a trim bit is between levels at the first DRDY")
+        print(f"{case}: trim code {int(sum(int(level > vddd / 2) << bit for bit, level in enumerate(trims)))}")
         instant = samples[samples < ready[first]][-1]
         expected = int(measure.ideal_code(measure.sample(time, difference, instant))[0])
         error = int(codes[first]) - expected

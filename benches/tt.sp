@@ -20,6 +20,8 @@ vip vip_src 0 sin(0.5 {amplitude} {fin})
 vin vin_src 0 sin(0.5 {-amplitude} {fin})
 
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* xtrtol chosen on figures, see doc/design_notes.md
+.option xtrtol=7
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,10 +29,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprst vinp vinn xdut.topp xdut.topn
++ trim4 trim3 trim2 trim1 trim0
 tran 1n 3.44u
 rusage everything
 linearize
 wrdata wake.txt en drdy dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.toprst vinp vinn
++ trim4 trim3 trim2 trim1 trim0
 + xdut.topp xdut.topn
 .endc
 .end

@@ -104,6 +104,23 @@ def code_error_lsb(codes, expected):
     return float(np.max(np.abs(codes - expected)))
 
 
+def converter_offset_lsb(levels, codes):
+    """Input offset in LSB from codes taken at levels given in LSB from mid-scale, and the misfits.
+
+    The codes read as if the input were level + offset. Levels a quarter of an LSB apart over whole
+    LSBs put the mean of code + 0.5 - level within 1/8 LSB of the offset. A misfit is a code that no
+    ideal converter within that 1/8 LSB would give, as comparator memory from the last conversion does.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels.shape != codes.shape or levels.size < 4:
+        raise MeasureError(f"{codes.size} codes for {levels.size} levels")
+    offset = float(np.mean(codes + 0.5 - CODES / 2 - levels))
+    lowest = np.floor(CODES / 2 + levels + offset - 0.125)
+    highest = np.floor(CODES / 2 + levels + offset + 0.125)
+    return offset, int(np.count_nonzero((codes < lowest) | (codes > highest)))
+
+
 def sndr_db(codes, cycles):
     """SNDR of a coherent record: the signal is the one bin at cycles, DC is left out."""
     codes = np.asarray(codes, dtype=float)

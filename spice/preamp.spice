@@ -51,12 +51,10 @@ xs2bn cbotn p2 gate VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 
 * cc bottom plates held at vbp in pre
 * Vcmo rising at wake lifts the bottom plates above vdda through cc, where the nmos switches
-* can't hold them. The pmos takes that excursion and the nmos holds the plates at ss.
+* can't hold them.
 * minimum, only holds the plates
-xclamppp cbotp preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xclamppn cbotp PRE VBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xclampnp cbotn preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xclampnn cbotn PRE VBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclampp cbotp preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclampn cbotn preb VBP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dummies on the amplifier side
 * half of the switch beside them

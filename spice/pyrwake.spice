@@ -81,5 +81,22 @@ xweq eq VSS cparasitic c=5f
 xwphi phi VSS cparasitic c=5f
 xwpre pre VSS cparasitic c=5f
 xwstrb strb VSS cparasitic c=5f
+xwsearch search VSS cparasitic c=5f
+xwboost boost VSS cparasitic c=10f
+xwtrim4 TRIM4 VSS cparasitic c=5f
+xwtrim3 TRIM3 VSS cparasitic c=5f
+xwtrim2 TRIM2 VSS cparasitic c=5f
+xwtrim1 TRIM1 VSS cparasitic c=5f
+xwtrim0 TRIM0 VSS cparasitic c=5f
+xwd9 d9 VSS cparasitic c=5f
+xwd8 d8 VSS cparasitic c=5f
+xwd7 d7 VSS cparasitic c=5f
+xwd6 d6 VSS cparasitic c=5f
+xwd5 d5 VSS cparasitic c=5f
+xwd4 d4 VSS cparasitic c=5f
+xwd3 d3 VSS cparasitic c=5f
+xwd2 d2 VSS cparasitic c=5f
+xwd1 d1 VSS cparasitic c=5f
+xwd0 d0 VSS cparasitic c=5f
 
 .ends pyrwake

@@ -54,7 +54,9 @@ xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * pmos bias rail
 * one vbn-diode copy, 5 uA
 * The rail runs at 5 uA so that it settles within the boost under the trim source's gate.
-xprn0 pbias VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn0 pbias VBN rail_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stacks the rail's leakage in power-down
+xprsw rail_src EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rail diode, five 2u/2u fingers at 1 uA each
 xprd pbias pbias VDDA VDDA sg13_lv_pmos w=10u l=2u ng=5 as=2.04p ad=1.7p ps=13.4u pd=10.72u
 * holds the rail off in power-down
@@ -123,11 +125,13 @@ xwcmoref cmo_ref VSS cparasitic c=5f
 * moderate inversion
 xviia vi_a cmi_ref vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xviib vi_b VCMI vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* static tail, 3 fingers of 5 uA, never switched
+* static tail, 3 fingers of 5 uA, switched only by en
 * A boost here left a shift of 2 mV and a slow kick, against the 1 mV that vcmi must settle to.
-xvit vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvit1 vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvit2 vi_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvit vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvit1 vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvit2 vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stacks the tail's leakage in power-down, 2 mV at 15 uA
+xvitsw vi_src EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * load diode
 xvipa vi_a vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode
@@ -163,12 +167,14 @@ xcmicap VCMI VSS cap_cmim w=36.5u l=36.5u
 * weak inversion
 xvoia vo_a cmo_ref vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xvoib vo_b VCMO vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* static tail, 3 fingers of 5 uA, never switched
+* static tail, 3 fingers of 5 uA, switched only by en
 * A boost here raised vo_tail by 50 mV when it ended, which cgs of xvoia carried onto cmo_ref,
 * a 270 kohm node, and vcmo followed it by 45 mV.
-xvot vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvot1 vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvot2 vo_tail VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvot vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvot1 vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvot2 vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stacks the tail's leakage in power-down, 2 mV at 15 uA
+xvotsw vo_src EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * load diode
 xvopa vo_a vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load diode

@@ -127,3 +127,39 @@ def test_values_before_rising_clock_edges():
     assert values == pytest.approx([0.09, 0.29, 0.49, 0.69, 0.89], abs=1e-4)
     with pytest.raises(measure.MeasureError):
         measure.before_edges(time, ramp, np.zeros_like(time), 0.5, 1e-9)
+
+
+LEVELS = [-0.875 + 0.25 * k for k in range(8)]
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.6, -0.6, 1.3, -1.8, 0.2])
+def test_converter_offset_of_an_ideal_converter_shifted(offset):
+    codes = measure.ideal_code(np.array(LEVELS) * measure.LSB + offset * measure.LSB)
+    found, misfits = measure.converter_offset_lsb(LEVELS, codes)
+    assert abs(found - offset) <= 0.125 + 1e-9
+    assert misfits == 0
+
+
+def test_converter_offset_sign_follows_codes_read_high():
+    high = measure.converter_offset_lsb(LEVELS, [511, 511, 512, 512, 512, 512, 513, 513])
+    low = measure.converter_offset_lsb(LEVELS, [510, 510, 511, 511, 511, 511, 512, 512])
+    assert high[0] == pytest.approx(0.5)
+    assert low[0] == pytest.approx(-0.5)
+
+
+def test_converter_offset_in_either_order_of_levels():
+    codes = [511, 511, 512, 512, 512, 512, 513, 513]
+    forward = measure.converter_offset_lsb(LEVELS, codes)
+    backward = measure.converter_offset_lsb(LEVELS[::-1], codes[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_converter_offset_counts_a_code_off_the_staircase():
+    offset, misfits = measure.converter_offset_lsb(LEVELS, [511, 511, 511, 511, 512, 511, 512, 512])
+    assert offset == pytest.approx(-0.125)
+    assert misfits == 1
+
+
+def test_converter_offset_refuses_too_few_codes():
+    with pytest.raises(measure.MeasureError, match="codes for"):
+        measure.converter_offset_lsb(LEVELS, [511, 512])

@@ -81,7 +81,7 @@ def test_startup_refuses_a_record_without_its_clock(tmp_path):
         post.startup(tmp_path, VDD)
 
 
-def wake_table(first_code, delay):
+def wake_table(first_code, delay, trims=(16, 16)):
     time = np.arange(0, 3e-6, 0.5e-9)
     enables = [0.1e-6, 1.7e-6]
     ready = [enables[0] + delay, enables[1] + delay]
@@ -98,6 +98,12 @@ def wake_table(first_code, delay):
     }
     for bit in range(10):
         table[f"dout{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    trim = np.full_like(time, 0, dtype=int)
+    trim[time >= ready[0] - 10 * TCLK] = trims[0]
+    trim[time >= enables[1]] = 0
+    trim[time >= ready[1] - 10 * TCLK] = trims[1]
+    for bit in range(5):
+        table[f"trim{bit}"] = np.where((trim >> bit) & 1, VDD, 0.0)
     return table
 
 
@@ -108,6 +114,15 @@ def test_wake_time_of_a_valid_first_code(tmp_path, capsys):
     output = capsys.readouterr().out
     times = [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("wake_us = ")]
     assert times == pytest.approx([1.2, 1.2], abs=1e-3)
+
+
+@pytest.mark.parametrize("trims", [(19, 6), (6, 19)])
+def test_wake_reads_the_trim_code_of_each_wake(tmp_path, capsys, trims):
+    write(tmp_path / "wake.txt", wake_table((768, 770), 1.2e-6, trims))
+    post.wake(tmp_path, VDD)
+    output = capsys.readouterr().out
+    assert f"dc: trim code {trims[0]}" in output
+    assert f"sine: trim code {trims[1]}" in output
 
 
 def test_wake_gives_no_time_for_a_first_code_three_lsb_off(tmp_path, capsys):

@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while building the converter, with its cause and the fix taken. Figures name
-the deck and corner that showed them. All come from schematic simulations.
+the deck and corner that showed them. They come from schematic simulations unless an entry says that the
+extracted comparator core (preamp and latch drawn, capacitance only) was simulated.
 
 ## Whole converter and benches
 
@@ -35,6 +36,24 @@ the deck and corner that showed them. All come from schematic simulations.
   left its 10 mV band, and every strobe kicks the preamp outputs by more than that, so the figure was the
   record's end. The common mode and VCMI are now read once a clock, 0.5 ns before CLK rises, at the end of
   the update phase where the CM loop has refreshed.
+- **The dc bench stopped with "timestep too small" at ff (1.41 us) and the tt sine at 5.66 us** after an NMOS was
+  added beside each Cc bottom-plate clamp. Removing either that NMOS or the 4 um load-gate pre-charge NMOS let
+  both finish, so the failure is numerical and sits on a knife edge. The NMOS clamps were dropped (dc, ff and
+  tt, runs to 1.5 us in a copy of the deck).
+- **The converter's own offset was not measured.** Code centres hide errors under 0.5 LSB. The dc bench now
+  ends with eight levels a quarter of an LSB apart across mid-scale, and `converter_offset_mv` is the mean of
+  code + 0.5 - level, within 1/8 LSB of the offset for an ideal staircase. It reads -0.125, 0 and +0.125 LSB
+  (0.24, 0 and 0.24 mV) at tt, ss and ff, with one code of eight off the staircase at tt and ff, a decision
+  that depends on the conversion before it (dc, schematic core). The +1 LSB seen at ff earlier came with a
+  trim line that was still settling during the search (see below).
+- **The trim code differed between the two wakes at tt** (15, then 16 after a one-clock EN drop), while ff
+  (15, 15) and ss (16, 16) repeat (wake, extracted core). The wake bench now prints the trim code of each wake.
+  The cause is not found; the first codes of both wakes are within 1 LSB.
+- **The power-down current rose from 0.71 to 0.90 uA at ff** when the VCMO and VCMI buffers got static tails of
+  three fingers and the bias rail became one VBN copy, because each of those was a single off NMOS from a node
+  at VDDA. Each now has a series switch gated by EN, and trim_bias alone leaks 120 nA against 106 nA before
+  (operating point, ff, EN low). The pd bench averages two windows, 400 to 600 ns and 1400 to 1600 ns after EN
+  falls, and gives its figures only if they agree within 5 % and 10 nA.
 - **Icarus 13 reads `$isunknown` of a concatenation as 1.** The controller bench reduces with XOR instead.
 - **ngspice's `linearize` takes vectors, not a step.** The grid is the transient's own step.
 
@@ -68,6 +87,21 @@ the deck and corner that showed them. All come from schematic simulations.
   capacitors above crossover. A 0.8 pF capacitor from the load gates to VDDA gives 68.6 degrees.
 - **The non-overlap generator let one phase's NMOS switch on while the other's PMOS was still on.** Each NOR
   now takes the other phase after both of its inverters.
+- **The CM loop break was checked against Tian's double injection** at tt (cmloop deck in a copy, schematic,
+  nominal die), with a series voltage source and a shunt current source between the load gates and the
+  capacitor node, T = (Tv Ti - 1)/(Tv + Ti + 2). It gives 104.2 and 107.0 degrees with Cc across the fixed
+  capacitors and on the references, where the bench's break (current into the load gates, outputs held at ac
+  ground) gives 81.0 and 86.3. The bench's break is the lower by about 22 degrees and is kept, so `pm_deg`
+  errs on the safe side. The transient check, a 10 mV input common-mode step, did not run: the copy of the
+  deck stopped at its first time point on the en_b node of trim_bias, and it was not pursued.
+- **`pm_deg` was read with phi low only.** The bench now holds each phase in turn and gives the smaller: 81.0
+  degrees with phi low and 86.3 with phi high (cmloop, tt, schematic). Its bias is trim_bias itself at
+  mid-scale trim, so the VBP replica carries its trim-unit copies, which the earlier fixed 2.5 uA left out.
+- **At the first wake at ff the Cc bottom plates rose to 2.07 V** as VCMO came up, because the NMOS-only
+  switches with their gates at 0 V cannot hold a plate above VDDA. A minimum PMOS on each plate, gated by the
+  inverse of the pre-charge, ties it to VBP while the outputs are pre-charged. The scan of the wake bench at ff
+  then found the plates at 1.48 V at 62.6 ns, and xs1b at 1.455 V gate to drain for 7.2 ns at the second
+  wake, so the plates still overshoot (devscan, wake, ff, schematic core).
 
 ## Trim and bias
 
@@ -77,10 +111,30 @@ the deck and corner that showed them. All come from schematic simulations.
   the same ratio, and the common mode stays within 3 mV of its PRE level.
 - **VCMI and VCMO crept by 6 mV for 400 ns after PRE.** The static buffers ran on 0.6 uA, a time constant of
   about 190 ns on their decoupling and the top plates. Their static tails are now 5 uA.
-- **Not solved: the references are kicked when PRE ends.** VCMO rises about 45 mV and VCMI about 13 mV for
-  some 60 ns after the boosted tails turn off, which puts `cm_startup` at 317 ns and `vcmi_startup` at 400 ns
-  (startup, tt). Turning the boosted tails off over 20 ns and running VCMO without a boost were tried; neither
-  moved the figures, and the second made the trim at ss worse, so neither was kept.
+- **The references were kicked when PRE ended**, 271 to 292 ns after EN and so after the 250 ns start-up
+  limit. Four causes were found and mended (startup, tt, schematic):
+  - the boost fingers were switched at their sources, and each source step coupled through Cgs into VBN and
+    kicked every tail on it, the preamp's included. They are now switched at their gates from a line that a
+    small transmission gate joins to VBN;
+  - a step in the VCMO buffer's tail raised its tail node by 50 mV, which Cgs of the reference-side input
+    carried onto cmo_ref, a 270 kohm divider node, and VCMO followed by 45 mV. The VCMO and VCMI buffers now
+    run on static tails of 15 uA and are never switched;
+  - the VBP fast copy left VBP where its own mirror sat, a few mV from the replica's value. It now repeats the
+    replica exactly, eight series pairs and 16 trim units, and its trim units stay on;
+  - the preamp outputs were held at VCMO and the load gates at VBP until PRE ended, so any difference between
+    the replica and the real load became a common-mode step after the limit. The boost and the pre-charge now
+    end together when the controller raises SEARCH, 8.5 clocks into PRE, and the CM loop settles before the
+    search.
+  `cm_startup` is 129.5 ns at tt, 296.5 ns at ss and 275.5 ns at ff; `vcmi_startup` is 192, 234 and 150.5 ns
+  (startup, schematic). At ss and ff the CM loop takes 4 to 5 clocks to take up the 15 to 17 mV left when the
+  outputs are released, about 20 % a clock. A half-circuit replica with an input device (1 mV better at ff,
+  4 mV worse at ss) and 0.2 pF Cc (ss 338 ns) were tried and not kept.
+- **The trim line took over 300 ns to settle at ss**, with 40 unit gates on eight diode units, so the trim
+  search and the VBP replica's trim copies ran on a current still rising. The rail is one VBN copy at 5 uA and
+  the line carries 32 diode units at four times the current. The line was also tried with a boosted source of
+  eight times the current, which loaded the rail and slowed VCMI's reference, and was not kept.
+- **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
+  and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
   below VCMO at the end of PRE, because the 1 um NMOS pre-charge switch at 0.54 V is nearly off there while
   the load gates are still settling. The fixed CMFB capacitors then took the wrong charge, and the output
@@ -88,10 +142,10 @@ the deck and corner that showed them. All come from schematic simulations.
   4 and 7). The NMOS pre-charge switches are now 4 um, and samples 1 to 5 at ss end within 0.3 mV.
 - **A PMOS flipped-voltage follower for VCMI put its input device in triode** and drew 7.5 uA instead of
   0.8 uA. Both references use current-mirror amplifier buffers whose tail rises during PRE.
-- **A narrow 0.4/1 um NMOS mirror moved the rail and Iu by 25 % over corners.** Five 2/1 um VBN copies in
-  series give 0.178, 0.189 and 0.200 of 5 uA.
+- **A narrow 0.4/1 um NMOS mirror moved the rail and Iu by 25 % over corners.** The rail now takes one full
+  2/1 um VBN copy into five 2/2 um diode fingers.
 - **The trim bias line charged 1.6 pF of unit gates from 0.72 uA**, so Iu was 25 % low in the first trial.
-  Units are 0.2/10 um and the bias line carries 1.44 uA.
+  Units are 0.2/10 um.
 
 ## Crossings of the ranges
 
