@@ -52,12 +52,35 @@ xbn2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos bias rail
-* one vbn-diode copy, 5 uA
-* The rail runs at 5 uA so that it settles within the boost under the trim source's gate.
-xprn0 pbias VBN rail_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* stacks the rail's leakage in power-down
-xprsw rail_src EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* rail diode, five 2u/2u fingers at 1 uA each
+* Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device,
+* A single copy, its drain at 0.7 v, raised vcmi by 60 mV through dibl.
+* five such stacks, so that the rail settles under the trim source's gate
+xprn00 pbias VBN rail0_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn01 rail0_1 VBN rail0_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn02 rail0_2 VBN rail0_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn03 rail0_3 VBN rail0_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn04 rail0_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn10 pbias VBN rail1_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn11 rail1_1 VBN rail1_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn12 rail1_2 VBN rail1_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn13 rail1_3 VBN rail1_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn14 rail1_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn20 pbias VBN rail2_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn21 rail2_1 VBN rail2_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn22 rail2_2 VBN rail2_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn23 rail2_3 VBN rail2_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn24 rail2_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn30 pbias VBN rail3_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn31 rail3_1 VBN rail3_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn32 rail3_2 VBN rail3_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn33 rail3_3 VBN rail3_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn34 rail3_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn40 pbias VBN rail4_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn41 rail4_1 VBN rail4_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn42 rail4_2 VBN rail4_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn43 rail4_3 VBN rail4_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprn44 rail4_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail diode, five 2u/2u fingers at 0.94 uA each
 xprd pbias pbias VDDA VDDA sg13_lv_pmos w=10u l=2u ng=5 as=2.04p ad=1.7p ps=13.4u pd=10.72u
 * holds the rail off in power-down
 xproff pbias EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
