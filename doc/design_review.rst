@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below was worked by hand against the kit models. The table keeps the failing case, its severity, the
-fix taken and the test or run that covers it. A second reading of the plan added C1 and C2.
+fix taken and the test or run that covers it. A second reading of the plan added C1 and C2, and a review of
+the first whole converter added E1, E2 and D1 to D5.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,52 @@ fix taken and the test or run that covers it. A second reading of the plan added
        closes TOPRST, and the VCMI fast driver, which sinks as well as sources, brings them to VCMI.
      - ``wake``: EN falls in the last bit step of a conversion with VINP near 1.0 V and VINN near 0 V, and
        returns a clock later with a full-scale sine running; its first code is within 2 LSB at every corner.
+   * - E1
+     - serious
+     - The dc bench read code centres, which hide errors under 0.5 LSB. Off-centre levels at ff read one code
+       high, and at ss a level read one low after a short EN drop and a new wake.
+     - The trim line took over 300 ns to settle at ss, so the search ran on a rising unit current. It now
+       carries 32 diode units at four times the current from a rail of five stacks. The dc bench ends with
+       eight levels a quarter of an LSB apart across mid-scale and prints the converter's offset beside
+       dc_error. At tt the trim code still differs between the two wakes (15, then 16).
+     - ``dc`` prints ``converter_offset_mv`` at every corner; ``wake`` prints the trim code of each wake.
+   * - E2
+     - serious
+     - At the first wake at ff the Cc bottom plates reach 2.07 V and their NMOS switches see 2.0 V. CDAC
+       driver stack nodes float to -0.31 V and 1.60 V, and bottom_n9 goes to -0.235 V at a re-wake.
+     - A PMOS on each Cc bottom plate ties it to VBP during the pre-charge. The CDAC stack nodes and
+       bottom_n9 are on the pending list with the other devices the scan still flags.
+     - ``make scan``: pyrwake/devscan.py reads every node of the wake bench at ff and prints each MOS's
+       largest Vgs, Vgd, Vds and, with the channel off, Vgb, with tests in tests/test_devscan.py.
+   * - D1
+     - serious
+     - power_uw needs the controller's routed power and activity, which the flow and the logic bench make, and
+       the pin cells would be counted twice.
+     - Built with the controller's flow, the logic bench and the model.
+     - Listed in signoff/pending until then.
+   * - D2
+     - serious
+     - PRE ends 271 to 292 ns after EN, so any kick over 10 mV at its end lands after the 250 ns start-up
+       limit, and the co-simulation carries no spare control.
+     - The controller raises SEARCH 8.5 clocks into PRE, and trim_bias ends the reference boost and the
+       preamp pre-charge on it. The boost fingers are switched at their gates, and the reference buffers run
+       on static tails. The output CM still takes 296.5 ns at ss and 275.5 ns at ff.
+     - ``startup`` at every corner; the ss and ff figures are on the pending list.
+   * - D3
+     - serious
+     - An unboosted first track phase is not weak where the kick is worst: with VIN near 0 V it has
+       Vgs = VDDA.
+     - A first track phase weak by its size, from a local delay of TRACK.
+     - ``dc`` at every corner, with levels near 0 V and near 1 V (``switch_stress``).
+   * - D4
+     - serious
+     - The tt sine is 1584 clocks at about 1.8 CPU-s a clock, 47 min, so a run cap of 35 min and a CI of 45 min
+       on 8 cores cannot close, and the fault reruns are not counted.
+     - xtrtol is set bench by bench on figures (doc/design_notes.md).
+     - The CPU table that ``.ci/run`` prints.
+   * - D5
+     - serious
+     - The trim residual is step x (0.5 + DNL), and with 0.2 x 10 um units and a 2 mV step at 105 C the bound
+       reaches 1.6 mV against the 1.5 mV limit.
+     - Not resized yet. The trim is judged on the extracted core over 40 samples at every corner.
+     - ``trim`` (``offset_trimmed``) on the extracted comparator core.

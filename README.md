@@ -89,13 +89,29 @@ the transistor codes are not judged because the model is not built.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
+## Comparator core layout
+
+The preamplifier and the latch are drawn by layout/comparator.py, which places the kit's PCells and draws the
+wiring with klayout.db into build/layout/preamp.gds and latch.gds. The input pair and the loads are
+common-centroid rows with dummies at both ends, the CMFB capacitors and their switches are mirrored about the
+axis with the load-gate capacitor on it, and the NMOS and PMOS groups sit in ptap and ntap guard rings. Every
+port is labelled on Metal2 or Metal3 at the cell edge.
+
+![preamp layout](doc/layout_preamp.png)
+
+The latch (doc/layout_latch.png) is 15.7 x 11.7 um, the preamp 70.5 x 48.7 um. Both have no error in the
+kit's KLayout deck and match their schematics in LVS. The capacitance-only extraction is what wake, trim,
+cmloop and every whole-converter bench simulate. layout/rules.py measures LU.b and the wide-metal spacings on
+the GDS as well (`make rules`).
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the design machines, which the project
 needs but does not contain. `signoff run signoff/pyrwake.toml` runs every bench at the three corners, the
 mismatch samples and the planted faults, and holds each figure to the locked limits in
-signoff/pyrwake.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the pending list.
+signoff/pyrwake.limits.toml. `signoff run signoff/comparator.toml` judges the drawn core alone: DRC, LVS, the
+extraction and its locked cm_loop_pm row (signoff/comparator.limits.toml). Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Set-up and use
 
@@ -107,9 +123,11 @@ make test    # pytest and the whole sign-off
 ```
 
 Other targets: `make corners`, `make mc SEEDS=40`, `make wake CORNER=ss TEMP=-40`, `make logic` (the
-controller bench in Icarus) and `make cdac` (rewrites spice/cdac.spice). `make layout`, `drc`, `lvs`, `pex`,
-`model`, `sndr`, `sta` and `datasheet` exit with an error that names the missing part. `.ci/run` installs the
-Python packages (numpy, scipy, pytest), builds the controller and runs `make test`.
+controller bench in Icarus), `make cdac` (rewrites spice/cdac.spice), `make layout`, `rules`, `drc`, `lvs` and
+`pex` (the comparator core), and `make scan` (the device-voltage scan of the wake bench at ff). `model`,
+`sndr`, `sta` and `datasheet` exit with an error that names the missing part. `.ci/run` installs the Python
+packages (numpy, scipy, pytest and the klayout module), builds the controller and runs `make test`, which
+runs both sign-off configurations.
 
 ## CPU time of the benches
 
