@@ -24,6 +24,8 @@ bip vip_src 0 v = {0.5 + vdc/2} + (time > {toff}) * (0.5*sin(2*pi*{fin}*(time - 
 bin vin_src 0 v = {0.5 - vdc/2} - (time > {toff}) * (0.5*sin(2*pi*{fin}*(time - {toff})) - {vdc/2})
 
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* xtrtol chosen on figures, see doc/design_notes.md
+.option xtrtol=7
 .control
 set num_threads=1
 set wr_singlescale
