@@ -8,7 +8,7 @@ pyrwake cmloop: preamp common-mode loop gain and cross-mode gains
 vdda vdda 0 {vdd}
 
 * bias, references and trim from trim_bias itself, the trim at mid-scale
-vibias vdda ibias {ibias}
+iibias vdda ibias {ibias}
 ven en 0 {vdd}
 vlow low 0 0
 xbias ibias en low low low vdda vdda vdda vdda outp outn vbn vbp vcmo vcmi boost vdda 0 trim_bias

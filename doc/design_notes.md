@@ -54,6 +54,13 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   at VDDA. Each now has a series switch gated by EN, and trim_bias alone leaks 120 nA against 106 nA before
   (operating point, ff, EN low). The pd bench averages two windows, 400 to 600 ns and 1400 to 1600 ns after EN
   falls, and gives its figures only if they agree within 5 % and 10 nA.
+- **xtrtol, bench by bench.** ngspice lowers trtol to 1 whenever XSPICE devices are present, and
+  `.option xtrtol` sets it back. The tt sine with xtrtol=7 took 31.8 min against 42.0 min without (tt,
+  the two runs differ in the CDAC and the comparator as well, so the codes are not compared). The wake bench kept
+  the same codes at tt with it and took about a third less (wake, tt, the build before this one), so both decks
+  set it. One trim sample at tt with
+  it moved the offset before trim from 4.10 to 3.54 mV and after trim from 0.25 to 0.03 mV (trim, tt, sample
+  36, extracted core), more than the trim bench should shift, so the trim and dc decks run without it.
 - **Icarus 13 reads `$isunknown` of a concatenation as 1.** The controller bench reduces with XOR instead.
 - **ngspice's `linearize` takes vectors, not a step.** The grid is the transient's own step.
 
@@ -89,14 +96,18 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   now takes the other phase after both of its inverters.
 - **The CM loop break was checked against Tian's double injection** at tt (cmloop deck in a copy, schematic,
   nominal die), with a series voltage source and a shunt current source between the load gates and the
-  capacitor node, T = (Tv Ti - 1)/(Tv + Ti + 2). It gives 104.2 and 107.0 degrees with Cc across the fixed
+  capacitor node, T = (Tv Ti - 1)/(Tv + Ti + 2). It gives 91.6 and 92.5 degrees with Cc across the fixed
   capacitors and on the references, where the bench's break (current into the load gates, outputs held at ac
-  ground) gives 81.0 and 86.3. The bench's break is the lower by about 22 degrees and is kept, so `pm_deg`
-  errs on the safe side. The transient check, a 10 mV input common-mode step, did not run: the copy of the
-  deck stopped at its first time point on the en_b node of trim_bias, and it was not pursued.
-- **`pm_deg` was read with phi low only.** The bench now holds each phase in turn and gives the smaller: 81.0
-  degrees with phi low and 86.3 with phi high (cmloop, tt, schematic). Its bias is trim_bias itself at
-  mid-scale trim, so the VBP replica carries its trim-unit copies, which the earlier fixed 2.5 uA left out.
+  ground) gives 68.8 and 72.4. A 10 mV step of the input common mode with phi held low moves the output
+  common mode by 1.09 mV at its extreme, 17 ns after the step, and 1.07 mV at 380 ns, an overshoot of 2 %,
+  which a second-order loop shows near 70 degrees. The bench's break is the lower and is kept, so `pm_deg`
+  errs on the safe side.
+- **`pm_deg` was read with phi low only.** The bench now holds each phase in turn and gives the smaller. Its
+  bias is trim_bias itself at mid-scale trim, so the VBP replica carries its trim-unit copies, which the earlier
+  fixed 2.5 uA left out. A first version drove IBIAS from a voltage source instead of a current source, which
+  left VBN at 0.70 V and VBP at 0.22 V, and still printed 74 to 137 degrees, so the bias is worth a look
+  whenever the margin moves. The extracted core gives 70.8, 73.8 and 71.0 degrees at tt, ss and ff (cmloop,
+  signoff/comparator.toml).
 - **At the first wake at ff the Cc bottom plates rose to 2.07 V** as VCMO came up, because the NMOS-only
   switches with their gates at 0 V cannot hold a plate above VDDA. A minimum PMOS on each plate, gated by the
   inverse of the pre-charge, ties it to VBP while the outputs are pre-charged. The scan of the wake bench at ff
@@ -154,3 +165,14 @@ The short benches were run once outside CI at ss, -40 C with 1.32 V, and at ff, 
 and the output common mode settles in 192 ns. At ff with 1.08 V the trim ends on 15 instead of 16 and leaves
 1.19 mV, one step off, so the rounding does not hold there; the cause is not found yet. The start-up misses
 there as at tt (317 ns). Passives against transistors and the input common-mode range are not run yet.
+
+## Comparator core layout
+
+- **The preamp drawn with the schematic's finger counts did not fit a common centroid.** Each input device is
+  two PCells of w = 10 um, ng = 2 in one shared diffusion, ordered so that xinp's fingers sit at both ends and
+  xinn's in the middle, and the loads are eight ng = 2 units in the same order. LVS merges the parallel
+  devices, so widths and lengths are exact and only the finger count differs.
+- **The kit's deck checks the wide-metal rules with shielding**, so a neighbour that is itself wide, or part of
+  the same shape, is not flagged, and it checks LU.b per N+ shape rather than per point. layout/rules.py
+  measures both as the specification states them (rules, both cells: LU.b at most 4.9 um, no wide-metal
+  violation).
