@@ -61,31 +61,31 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from
-the bench named in a whole `signoff run signoff/pyrwake.toml` in CI. No block is drawn yet, so no figure
-comes from an extracted layout, and the real-number model is not built. The corners are tt at 1.20 V and
-27 C, ss at 1.08 V and -40 C, and ff at 1.32 V and 105 C.
+The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
+converter is the schematic with junction areas and estimated wire loads. Figures marked S come from runs of
+the schematic core made while the drawing was being finished. The corners are tt at 1.20 V and 27 C, ss at
+1.08 V and -40 C, and ff at 1.32 V and 105 C.
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| wake: EN to the first valid code, us | at most 3 | 1.422 | 1.422 | 1.422 | wake |
-| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.887 | 0.551 | 1.291 | trim |
-| offset before trim, worst of 40 samples, mV | none | 5.751 | 5.119 | 5.156 | trim |
-| CM loop phase margin, degrees | at least 55 | 68.7 (68.6 worst of 40) | 70.4 | 68.9 | cmloop |
-| preamp Acd, mean -3 to +3 sigma of 40 samples, V/V | none | -0.123 to 0.103 | not run | not run | cmloop |
-| preamp Adc, mean -3 to +3 sigma of 40 samples, V/V | none | -0.021 to 0.016 | not run | not run | cmloop |
-| DC code error over the level set, LSB | at most 2 | 0 | 0 | 0 | dc |
-| SNDR, 29/64 fs sine, -0.5 dBFS, 64 samples, dB | at least 56 | 60.43 | not run | not run | tt |
-| output CM within 10 mV of its final value, ns | at most 250 | 317 (missed) | 380 (missed) | 130 | startup |
-| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 401 (missed) | 401 (missed) | 401 (missed) | startup |
-| largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.359 (missed) | 1.233 | 1.467 (missed) | dc |
-| supply and reference pins converting, uW | none yet | 127.2 | not run | not run | power |
-| power-down current of the analog pins, uA | at most 1 | not run | not run | 0.713 | pd |
-| controller leakage in power-down, uA | none | not run | not run | 0.364 | pd |
+| wake: EN to the first valid code, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
+| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.527 (39 runs) | 0.596 | 0.596 | trim, E |
+| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
+| CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
+| DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, S |
+| converter offset across mid-scale, mV | none | 0.24 | 0.00 | 0.24 | dc, S |
+| output CM within 10 mV of its final value, ns | at most 250 | 233.9 | 275.5 (missed) | 275.5 (missed) | startup, E |
+| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 296.4 (missed) | 296.5 (missed) | 317 (missed) | startup, E |
+| largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.358 (missed) | 1.236 | 1.467 (missed) | dc, S |
+| power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
+| controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
+| preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
 
-The power row of the specification (at most 400 uW) also counts the controller's routed power estimate,
-which needs the controller's flow, so it is not judged yet. The model's SNDR at ss and its agreement with
-the transistor codes are not judged because the model is not built.
+The E figures are from a CI sign-off, stopped after these benches, of the build that differs from the present
+one only in signoff/pending;
+the S figures are from single runs of the dc bench. The SNDR of the tt sine and the power row are in the CI
+report of the present build; the power row (at most 400 uW) also needs the controller's routed power, which
+the flow will give.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
@@ -131,20 +131,7 @@ runs both sign-off configurations.
 
 ## CPU time of the benches
 
-ngspice's own elapsed time of every run in the CI sign-off above, one thread a run, as `.ci/run` prints it
-(`benches/cpu_times.py`). One clock of the whole converter takes about 1.8 s.
-
-| Bench | Runs | CPU time, min |
-|---|---|---|
-| tt | 1 | 47.4 |
-| dc | 3 | 32.2 |
-| wake | 3 | 14.7 |
-| trim | 120 | 89.7 |
-| startup | 3 | 2.4 |
-| power | 1 | 5.1 |
-| pd | 1 | 1.1 |
-| cmloop | 43 | 0.0 |
-| all | 175 | 192.6 |
-
-The whole sign-off took 61 minutes on 8 cores. The total is over the 180 CPU-min that CI aims at, and the
-item is on the pending list.
+ngspice's own elapsed time of a run, one thread a run, from single runs made while this build was finished: tt
+31.8 min (with xtrtol 7), dc 13.6 min a corner, wake about 5 min a corner, trim about 1 min a sample at
+three corners of 40 samples, startup under 1 min, pd about 1 min. The total is over the 160 CPU-min aimed at,
+mostly in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run.
