@@ -99,24 +99,24 @@ xvbpd VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 xvbpfd vbp_fast VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 * eight copies of the replica's series pair, 20 uA
 * The copy repeats the replica exactly, so that vbp keeps its value when the copy leaves.
-* Only the lower device of each pair is switched. With both off the middle node floated, and the
-* simulator stopped on it with timestep too small in 3 of 120 trim runs.
-xvbpfn0 vbp_fast VBN vbpf_mid0 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm0 vbpf_mid0 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn1 vbp_fast VBN vbpf_mid1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm1 vbpf_mid1 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn2 vbp_fast VBN vbpf_mid2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm2 vbpf_mid2 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn3 vbp_fast VBN vbpf_mid3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm3 vbpf_mid3 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn4 vbp_fast VBN vbpf_mid4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm4 vbpf_mid4 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn5 vbp_fast VBN vbpf_mid5 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm5 vbpf_mid5 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn6 vbp_fast VBN vbpf_mid6 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm6 vbpf_mid6 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn7 vbp_fast VBN vbpf_mid7 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm7 vbpf_mid7 vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The pairs share one middle node. Eight floating middle nodes stopped the simulator with timestep
+* too small in 3 of 120 trim runs, and switching only the lower devices slowed vcmi to 296 to 317 ns.
+xvbpfn0 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm0 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn1 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm1 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn2 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm2 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn3 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm3 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn4 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm4 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn5 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm5 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn6 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm6 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn7 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfm7 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 16 trim units in unit fingers, eight times the replica's two
 * They stay on, switched at no terminal, so that the trim line takes no kick when the boost ends.
 xvbpft vbp_fast trim_bias VSS VSS sg13_lv_nmos w=3.2u l=10u ng=16 as=1.1p ad=1.1p ps=9u pd=9u

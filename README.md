@@ -74,15 +74,15 @@ the schematic core made while the drawing was being finished. The corners are tt
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
 | DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, S |
 | converter offset across mid-scale, mV | none | 0.24 | 0.00 | 0.24 | dc, S |
-| output CM within 10 mV of its final value, ns | at most 250 | 233.9 | 275.5 (missed) | 275.5 (missed) | startup, E |
-| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 296.4 (missed) | 296.5 (missed) | 317 (missed) | startup, E |
+| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | 296.5 (missed) | 275.5 (missed) | startup, E, single runs |
+| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E, single runs |
 | largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.358 (missed) | 1.236 | 1.467 (missed) | dc, S |
 | power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
 | controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
 | preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
 
-The E figures are from a CI sign-off, stopped after these benches, of the build that differs from the present
-one only in signoff/pending;
+The other E figures are from a CI sign-off, stopped after these benches, of the build before the last change
+to the VBP fast copy in trim_bias, which touches only the start-up and the first 100 ns of PRE;
 the S figures are from single runs of the dc bench. The SNDR of the tt sine and the power row are in the CI
 report of the present build; the power row (at most 400 uW) also needs the controller's routed power, which
 the flow will give.

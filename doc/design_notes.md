@@ -144,6 +144,11 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   search and the VBP replica's trim copies ran on a current still rising. The rail is one VBN copy at 5 uA and
   the line carries 32 diode units at four times the current. The line was also tried with a boosted source of
   eight times the current, which loaded the rail and slowed VCMI's reference, and was not kept.
+- **Three, then one, of 120 trim runs stopped with "timestep too small"** (tt samples 36 and 40 and ff sample 7,
+  then tt sample 22), each time in the VBP fast copy once the boost had ended. With both devices of each
+  series pair off, its eight middle nodes floated. Switching only the lower devices cured the first three but
+  not the fourth, and it slowed VCMI's start-up to 296 to 317 ns. The pairs now share one middle node, and all
+  four samples finish (trim, copies of those runs, extracted core), with VCMI back at 213, 234 and 171 ns.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
