@@ -38,8 +38,8 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   the update phase where the CM loop has refreshed.
 - **The dc bench stopped with "timestep too small" at ff (1.41 us) and the tt sine at 5.66 us** after an NMOS was
   added beside each Cc bottom-plate clamp. Removing either that NMOS or the 4 um load-gate pre-charge NMOS let
-  both finish, so the failure is numerical and sits on a knife edge. The NMOS clamps were dropped (dc, ff and
-  tt, runs to 1.5 us in a copy of the deck).
+  the dc run finish, so the failure is numerical and sits on a knife edge. The NMOS clamps were dropped (dc, ff,
+  runs to 1.5 us in copies of the deck).
 - **The converter's own offset was not measured.** Code centres hide errors under 0.5 LSB. The dc bench now
   ends with eight levels a quarter of an LSB apart across mid-scale, and `converter_offset_mv` is the mean of
   code + 0.5 - level, within 1/8 LSB of the offset for an ideal staircase. It reads -0.125, 0 and +0.125 LSB
