@@ -149,6 +149,8 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   series pair off, its eight middle nodes floated. Switching only the lower devices cured the first three but
   not the fourth, and it slowed VCMI's start-up to 296 to 317 ns. The pairs now share one middle node, and all
   four samples finish (trim, copies of those runs, extracted core), with VCMI back at 213, 234 and 171 ns.
+  Not solved: in the next whole trim run ff sample 28 and ss samples 19 and 20 stopped the same way. The middle
+  node is still held only by off devices once the boost ends, and a copy that leaves no such node is needed.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
