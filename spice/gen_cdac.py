@@ -11,30 +11,16 @@ PORTS = ("VINP VINN VGP VGN VGT TOPP TOPN VCMI TRACK "
          + " ".join(f"D{i}" for i in reversed(range(BITS)))
          + " VREFP VREFN VDDA VSS")
 
-TOP_SWITCH = 6.0
-
 # widths in um of the bit 9 devices, scaled down by weight to WIDTH_MIN
 SWITCH_MSB = 12.0
 PMOS_MSB = 6.0
 NMOS_MSB = 2.0
-
-# first track phase: widths in um of the bit 9 pair and their length
-WEAK_NMOS_MSB = 1.4
-WEAK_PMOS_MSB = 2.8
-WEAK_L = 0.5
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def scaled(width_msb, bit):
     return max(WIDTH_MIN, round(width_msb * 2**bit / 2 ** (BITS - 1), 2))
-
-
-def weak_size(width_msb, bit):
-    width = round(width_msb * 2**bit / 2 ** (BITS - 1), 2)
-    if width < WIDTH_MIN:
-        return WIDTH_MIN, 0.13
-    return width, WEAK_L
 
 
 def mos(name, drain, gate, source, body, model, width, length=0.13, note=""):
@@ -58,7 +44,6 @@ def units(side, bit, count):
 def bit_logic(i):
     d = f"D{i}"
     logic_note = "minimum logic, drives at most 12 fF"
-    keeper_note = "minimum, holds a stack node while the stack is off"
     return [
         f"* bit {i} break-before-make",
         mos(f"nand{i}_p1", f"pgate_p{i}", d, "VDDA", "VDDA", "pmos", 0.6, 0.2, note=logic_note),
@@ -67,15 +52,11 @@ def bit_logic(i):
         mos(f"nand{i}_n1", f"pgate_p{i}", d, f"nand{i}_x", "VSS", "nmos", 0.6, note="3-high stack"),
         mos(f"nand{i}_n2", f"nand{i}_x", "enable", f"nand{i}_y", "VSS", "nmos", 0.6, note="3-high stack"),
         mos(f"nand{i}_n3", f"nand{i}_y", f"pgate_n{i}", "VSS", "VSS", "nmos", 0.6, note="3-high stack"),
-        mos(f"nand{i}_keepx", f"nand{i}_x", f"pgate_p{i}", "VSS", "VSS", "nmos", WIDTH_MIN, note=keeper_note),
-        mos(f"nand{i}_keepy", f"nand{i}_y", f"pgate_p{i}", "VSS", "VSS", "nmos", WIDTH_MIN, note=keeper_note),
         mos(f"invn{i}_n", f"ngate_n{i}", f"pgate_p{i}", "VSS", "VSS", "nmos", 0.2, note=logic_note),
         mos(f"invn{i}_p", f"ngate_n{i}", f"pgate_p{i}", "VDDA", "VDDA", "pmos", 0.8, 0.2, note=logic_note),
         mos(f"nor{i}_p1", f"nor{i}_x", d, "VDDA", "VDDA", "pmos", 0.9, note="3-high stack"),
         mos(f"nor{i}_p2", f"nor{i}_y", "enable_b", f"nor{i}_x", "VDDA", "pmos", 0.9, note="3-high stack"),
         mos(f"nor{i}_p3", f"ngate_p{i}", f"ngate_n{i}", f"nor{i}_y", "VDDA", "pmos", 0.9, note="3-high stack"),
-        mos(f"nor{i}_keepx", f"nor{i}_x", f"ngate_p{i}", "VDDA", "VDDA", "pmos", WIDTH_MIN, note=keeper_note),
-        mos(f"nor{i}_keepy", f"nor{i}_y", f"ngate_p{i}", "VDDA", "VDDA", "pmos", WIDTH_MIN, note=keeper_note),
         mos(f"nor{i}_n1", f"ngate_p{i}", d, "VSS", "VSS", "nmos", 0.2, note=logic_note),
         mos(f"nor{i}_n2", f"ngate_p{i}", "enable_b", "VSS", "VSS", "nmos", 0.2, note=logic_note),
         mos(f"nor{i}_n3", f"ngate_p{i}", f"ngate_n{i}", "VSS", "VSS", "nmos", 0.2, note=logic_note),
@@ -91,18 +72,10 @@ def bit_plates(i):
         switch = scaled(SWITCH_MSB, i)
         pmos = scaled(PMOS_MSB, i)
         nmos = scaled(NMOS_MSB, i)
-        weak_nw, weak_nl = weak_size(WEAK_NMOS_MSB, i)
-        weak_pw, weak_pl = weak_size(WEAK_PMOS_MSB, i)
-        scaled_note = f"{2**i}/512 of the msb first-phase switch"
-        short_note = "minimum, a long channel would dump its charge on the plate"
         lines += [
             f"* bit {i} {side} half, {2**i} units",
             mos(f"sample_{side}{i}", net, gate, vin, "VSS", "nmos", switch,
                 note=f"{2**i}/512 of the msb switch, ron*cs 0.2 ns at ss"),
-            mos(f"weakn_{side}{i}", net, "weak_on", vin, "VSS", "nmos", weak_nw, weak_nl,
-                note=scaled_note if weak_nl == WEAK_L else short_note),
-            mos(f"weakp_{side}{i}", net, "weak_on_b", vin, "VDDA", "pmos", weak_pw, weak_pl,
-                note=scaled_note if weak_pl == WEAK_L else short_note),
             mos(f"up_{side}{i}", net, f"pgate_{side}{i}", "VREFP", "VREFP", "pmos", pmos,
                 note=f"{2**i}/512 of the msb driver, tau 0.9 ns at ss"),
             mos(f"down_{side}{i}", net, f"ngate_{side}{i}", "VREFN", "VSS", "nmos", nmos,
@@ -120,18 +93,17 @@ def netlist():
         f".subckt cdac {PORTS}",
         "",
         "* top-plate switches",
-        mos("top_p", "TOPP", "VGT", "VCMI", "VSS", "nmos", TOP_SWITCH, note="tau 0.7 ns at ss, holds the plate at track start"),
-        mos("top_n", "TOPN", "VGT", "VCMI", "VSS", "nmos", TOP_SWITCH, note="tau 0.7 ns at ss, holds the plate at track start"),
+        mos("top_p", "TOPP", "VGT", "VCMI", "VSS", "nmos", 4.0, note="tau 1 ns at ss, limits the track-start kick"),
+        mos("top_n", "TOPN", "VGT", "VCMI", "VSS", "nmos", 4.0, note="tau 1 ns at ss, limits the track-start kick"),
         wire("TOPP", 50),
         wire("TOPN", 50),
         "",
         "* driver enable",
         "* The drivers turn off at once when TRACK rises but turn on about 1 ns after it falls, so the",
-        "* bootstrapped switches are already open. The delay is set by a capacitor rather than a long",
-        "* channel, whose charge pulled track_late below VSS when it turned off.",
+        "* bootstrapped switches are already open.",
         mos("track_n", "track_b", "TRACK", "VSS", "VSS", "nmos", 0.3, note="minimum logic"),
         mos("track_p", "track_b", "TRACK", "VDDA", "VDDA", "pmos", 0.6, 0.2, note="minimum logic"),
-        mos("late_n", "track_late", "track_b", "VSS", "VSS", "nmos", 0.15, 0.4, note="slow fall into the capacitor"),
+        mos("late_n", "track_late", "track_b", "VSS", "VSS", "nmos", 0.15, 1.0, note="long channel for the delay"),
         mos("late_p", "track_late", "track_b", "VDDA", "VDDA", "pmos", 0.6, 0.2, note="fast rise"),
         mos("enable_n1", "enable", "TRACK", "VSS", "VSS", "nmos", 0.6, note="fans out to 11 gates"),
         mos("enable_n2", "enable", "track_late", "VSS", "VSS", "nmos", 0.6, note="fans out to 11 gates"),
@@ -139,21 +111,9 @@ def netlist():
         mos("enable_p2", "enable", "track_late", "enable_x", "VDDA", "pmos", 2.0, note="2-high stack"),
         mos("enableb_n", "enable_b", "enable", "VSS", "VSS", "nmos", 1.0, note="fans out to 11 gates"),
         mos("enableb_p", "enable_b", "enable", "VDDA", "VDDA", "pmos", 3.0, 0.2, note="fans out to 11 gates"),
-        "xcap_track_late track_late VSS cap_cmim w=2.6u l=2.6u $ 10 fF, sets the delay",
         wire("track_late", 3),
         wire("enable", 20),
         wire("enable_b", 20),
-        "",
-        "* first track phase",
-        "* Small switches per bit take the bottom plates to the input over a few ns, slow against the",
-        "* top-plate switches, before the bootstrapped switches close. Moving the plates at once would pull",
-        "* the top plates away from VCMI under the boosted top-switch gate.",
-        mos("weakon_n", "weak_on", "track_b", "VSS", "VSS", "nmos", 1.0, note="drives 20 gates"),
-        mos("weakon_p", "weak_on", "track_b", "VDDA", "VDDA", "pmos", 2.0, note="drives 20 gates"),
-        mos("weakonb_n", "weak_on_b", "weak_on", "VSS", "VSS", "nmos", 1.0, note="drives 20 gates"),
-        mos("weakonb_p", "weak_on_b", "weak_on", "VDDA", "VDDA", "pmos", 2.0, note="drives 20 gates"),
-        wire("weak_on", 10),
-        wire("weak_on_b", 10),
         "",
     ]
     for i in reversed(range(BITS)):
@@ -190,7 +150,7 @@ def parse(text):
     counts, tops, sizes, names = {}, {}, set(), set()
     for line in text.splitlines():
         body = line.split("$")[0].strip()
-        if "cap_cmim" not in body or not body.lower().startswith("xunit_"):
+        if "cap_cmim" not in body:
             continue
         tokens = body.split()
         if len(tokens) < 4 or tokens[3] != "cap_cmim" or not tokens[0].lower().startswith("x"):
