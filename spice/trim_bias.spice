@@ -18,6 +18,7 @@ xbstn1 BOOST pre_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 xbstn2 BOOST SEARCH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xbstp1 bst_mid pre_b VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xbstp2 BOOST SEARCH bst_mid VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* boost_b, minimum, drives three small gates
 xibstn boost_b BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xibstp boost_b BOOST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * The boost fingers are switched at their gates. Switching their sources coupled each source step
@@ -52,7 +53,7 @@ xbn2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos bias rail
-* Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device,
+* Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device.
 * A single copy, its drain at 0.7 v, raised vcmi by 60 mV through dibl.
 * five such stacks, so that the rail settles under the trim source's gate
 xprn00 pbias VBN rail0_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
