@@ -132,7 +132,9 @@ the first whole converter added E1, E2 and D1 to D5.
      - serious
      - An unboosted first track phase is not weak where the kick is worst: with VIN near 0 V it has
        Vgs = VDDA.
-     - A first track phase weak by its size, from a local delay of TRACK.
+     - A first track phase weak by its size, with the strong switches closing a few ns later, was built and
+       met the row (1.229 V at ff) but cut the tt sine to 53.9 dB, so it was not kept
+       (doc/design_notes.md). ``switch_stress`` is on the pending list with its three attempts.
      - ``dc`` at every corner, with levels near 0 V and near 1 V (``switch_stress``).
    * - D4
      - serious
@@ -144,5 +146,9 @@ the first whole converter added E1, E2 and D1 to D5.
      - serious
      - The trim residual is step x (0.5 + DNL), and with 0.2 x 10 um units and a 2 mV step at 105 C the bound
        reaches 1.6 mV against the 1.5 mV limit.
-     - Not resized yet. The trim is judged on the extracted core over 40 samples at every corner.
+     - Not resized. The trim runs give a step of about 1.18 mV at ff, 0.87 at tt and 0.65 at ss (offset
+       before trim over codes found at least 3 steps from 16), so the bound at ff is about 0.94 mV and the
+       range at ss is +-10 mV against 4.9 mV before trim. The units stay 0.2 x 10 um. The search and the
+       conversions disagree by up to half a step, so some runs end one code off, which sets the worst
+       trimmed offset (0.94 mV at ff); the cause is not found and it is on the pending list.
      - ``trim`` (``offset_trimmed``) on the extracted comparator core.

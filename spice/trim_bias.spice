@@ -100,8 +100,7 @@ xvbpd VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 xvbpfd vbp_fast VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 * eight copies of the replica's series pair, 20 uA
 * The copy repeats the replica exactly, so that vbp keeps its value when the copy leaves.
-* The pairs share one middle node. Eight floating middle nodes stopped the simulator with timestep
-* too small in 3 of 120 trim runs, and switching only the lower devices slowed vcmi to 296 to 317 ns.
+* The pairs share one middle node. Switching only the lower devices slowed vcmi to 296 to 317 ns.
 xvbpfn0 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvbpfm0 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvbpfn1 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -69,8 +69,9 @@ the schematic core made while the drawing was being finished. The corners are tt
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | wake: EN to the first valid code, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
-| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.527 (39 runs) | 0.596 | 0.596 | trim, E |
-| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
+| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E, whole trim run of this build |
+| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E, whole trim run of this build |
+| offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E, whole trim run of this build |
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
 | DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, S |
 | converter offset across mid-scale, mV | none | 0.24 | 0.00 | 0.24 | dc, S |
@@ -81,9 +82,10 @@ the schematic core made while the drawing was being finished. The corners are tt
 | controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
 | preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
 
-The other E figures are from a CI sign-off, stopped after these benches, of the build before the last change
-to the VBP fast copy in trim_bias, which touches only the start-up and the first 100 ns of PRE;
-the S figures are from single runs of the dc bench. The SNDR of the tt sine and the power row are in the CI
+The trim figures come from a whole trim run of this build (`signoff sim` at the three corners, 40 samples,
+and the crossing run), outside CI; `.ci/run` repeats it. The other E figures are from a CI sign-off, stopped
+after these benches, of an earlier build that differs only in the VBP fast copy in trim_bias, which touches
+the start-up and the first 100 ns of PRE; the S figures are from single runs of the dc bench. The SNDR of the tt sine and the power row are in the CI
 report of the present build; the power row (at most 400 uW) also needs the controller's routed power, which
 the flow will give.
 
@@ -132,6 +134,8 @@ runs both sign-off configurations.
 ## CPU time of the benches
 
 ngspice's own elapsed time of a run, one thread a run, from single runs made while this build was finished: tt
-31.8 min (with xtrtol 7), dc 13.6 min a corner, wake about 5 min a corner, trim about 1 min a sample at
-three corners of 40 samples, startup under 1 min, pd about 1 min. The total is over the 160 CPU-min aimed at,
-mostly in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run.
+31.8 min (with xtrtol 7), dc 13.6 min a corner, wake about 5 min a corner, trim about 2.2 min a sample (eight
+runs at once) at three corners of 40 samples and one crossing run, startup under 1 min, pd about 1 min. The
+trim deck runs with chgtol 1e-14, which doubles its time points, because at 1e-13 one to four of its 120 runs
+stopped with "timestep too small" (doc/design_notes.md). The total is over the 160 CPU-min aimed at, mostly
+in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run.

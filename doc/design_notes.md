@@ -80,6 +80,14 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   `switch_stress_v` could read low. The decks now take the maximum over the simulator's own time points.
 - **The track-start kick reached 1.50 V gate-to-drain on 2 um top switches at ff.** 4 um switches bring it to
   1.47 V. It is not solved (see the design review, C1).
+- **A weak first track phase met the switch stress but cost SNDR, and was not kept.** Each bottom plate got a
+  small NMOS and PMOS pair from VIN, scaled with its bit, that conducts from the start of TRACK, while the
+  bootstrap charged VG through a 45 kohm resistor so that the strong switches close a few ns later; 6 um top
+  switches, keepers on the drivers' NAND and NOR stack nodes and capacitor-set delays went with it. The switch
+  stress fell to 1.229, 1.128 and 1.027 V at ff, tt and ss with no code error over the level set (dc,
+  schematic, single runs), but the tt sine gave 53.9 dB against 56 (tt, extracted core). An earlier, unfinished
+  version gave 54.5 dB. The loss is not traced. The build keeps the 4 um switches and the plain bootstrap, and
+  `switch_stress` stays open with three attempts: 4 um switches, and the weak first phase twice.
 
 ## Preamplifier and latch
 
@@ -144,13 +152,38 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   search and the VBP replica's trim copies ran on a current still rising. The rail is one VBN copy at 5 uA and
   the line carries 32 diode units at four times the current. The line was also tried with a boosted source of
   eight times the current, which loaded the rail and slowed VCMI's reference, and was not kept.
-- **Three, then one, of 120 trim runs stopped with "timestep too small"** (tt samples 36 and 40 and ff sample 7,
-  then tt sample 22), each time in the VBP fast copy once the boost had ended. With both devices of each
-  series pair off, its eight middle nodes floated. Switching only the lower devices cured the first three but
-  not the fourth, and it slowed VCMI's start-up to 296 to 317 ns. The pairs now share one middle node, and all
-  four samples finish (trim, copies of those runs, extracted core), with VCMI back at 213, 234 and 171 ns.
-  Not solved: in the next whole trim run ff sample 28 and ss samples 19 and 20 stopped the same way. The middle
-  node is still held only by off devices once the boost ends, and a copy that leaves no such node is needed.
+- **One to four of 120 trim runs stopped with "timestep too small" in every whole trim run.** Earlier entries
+  put the stops in the VBP fast copy once the boost ends, and the changes made there (one shared middle node,
+  switching only the lower devices) moved the stops to other samples without ending them. Dumps of every node
+  over the last time points of five stopped runs (copies of their decks, extracted core) put each stop in a
+  conversion, on a clock edge, with the latch regenerating and PHI's non-overlap generator switching at once,
+  and none in the search. The last accepted steps there were 50 to 370 ps long while nodes moved at 0.6 to
+  5 V/ns, 0.2 to 0.4 V a step. chgtol 1e-13 sets the truncation-error floor at 0.1 pC, so the step control
+  hardly sees a node of a few fF, and the solver stepped over regenerative edges into a point from which no
+  step, down to 1e-21 s, converged; the node values then went to NaN. Knobs that only perturb the run moved
+  the stops to other samples: a 0.5 ns step limit stopped ss sample 20 (ff all 40 finished), 0.25 ns ff
+  sample 9, reltol 5e-4 ss sample 33 and ff sample 14, and the trapezoidal rule 4 of 120 runs, each time
+  samples that had finished before; xtrtol=7 finished at ff but 3 of its 40 runs gave decisions that are not
+  monotonic in the input. itl4=100, vntol 1e-5, 1e-18 F cshunt and 1 Gohm from
+  the top plates to VCMI left ff sample 29 stopping at the same instant. chgtol 1e-14, ngspice's default,
+  finished ff samples 25 and 29 with twice the time points. The trim deck now sets chgtol 1e-14,
+  and a whole trim run with it finished all 120 runs and the crossing runs (trim, the three corners of 40
+  samples, extracted core), at about twice the CPU of a run (2.2 min against 1.1 min at ss, eight runs at
+  once). Two ff samples run again at 1e-15 gave the same offsets within 1 uV; sample 19's search, whose
+  first trial sits 0.09 mV from its turning point, ended on 16 there and on 15 at 1e-14.
+- **The search and the conversions disagree by up to half a step.** In the trim runs at ff with chgtol 1e-13
+  (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured by
+  conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
+  kept 16. The preamp output difference during the search moves by 9.2 to 10 mV a code, the 15/16 carry
+  included, while the conversions saw that step as 0.37 to 0.87 mV against about 1.2 mV for the other codes
+  (dumps of samples 2 and 19, extracted core). Ending the boost three clocks earlier left the codes and
+  offsets of samples 4, 18, 19, 24 and 25 unchanged, and letting the top plates float during each search
+  decision, as they do in a conversion, changed one code of 40 (sample 26, to a nearer one) and none of the
+  three (copies of the deck with the controller changed). With chgtol 1e-14 the same samples read
+  differently (sample 19 at code 15: -0.28 mV at 1e-13, -0.56 mV at 1e-14; sample 18 now keeps 16), so part of the
+  disagreement was the solver's, but sample 37 still ends on 14 with +0.94 mV where 13 was nearer (trim, ff,
+  chgtol 1e-14, extracted core). The cause is not found. It sets the worst trimmed offset, and it is the
+  likely cause of the code that changes between wakes at tt (trim_repeat).
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
@@ -168,10 +201,16 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 ## Crossings of the ranges
 
 The short benches were run once outside CI at ss, -40 C with 1.32 V, and at ff, 105 C with 1.08 V
-(schematic, nominal die). The CM loop keeps 69.5 and 69.6 degrees. At ss with 1.32 V the trim leaves 0.02 mV
-and the output common mode settles in 192 ns. At ff with 1.08 V the trim ends on 15 instead of 16 and leaves
-1.19 mV, one step off, so the rounding does not hold there; the cause is not found yet. The start-up misses
-there as at tt (317 ns). Passives against transistors and the input common-mode range are not run yet.
+(schematic, nominal die, an earlier build). The CM loop keeps 69.5 and 69.6 degrees. At ss with 1.32 V the
+trim left 0.02 mV and the output common mode settled in 192 ns. At ff with 1.08 V the trim ended on 15 instead
+of 16 and left 1.19 mV, one step off. The start-up missed there as at tt (317 ns).
+
+The trim was run again on the present build with the extracted core (nominal die). At ff, 105 C and 1.08 V it
+now ends on 15 with -0.17 mV (offset +0.54 mV at 16; chgtol 1e-13 with a 0.5 ns step limit) and 0.31 mV with
+the deck's chgtol 1e-14. That crossing is held by the project's row `trim_crossing` (at most 1.5 mV). At ss,
+-40 C and 1.32 V it ends on 15 with -0.58 mV where 16 gave +0.26 mV (chgtol 1e-13, 0.5 ns step limit), the
+disagreement between search and conversions above. Passives against transistors and the input common-mode
+range are not run yet.
 
 ## Comparator core layout
 
