@@ -62,32 +62,32 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 ## Results
 
 The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
-converter is the schematic with junction areas and estimated wire loads. Figures marked S come from runs of
-the schematic core made while the drawing was being finished. The corners are tt at 1.20 V and 27 C, ss at
+converter is the schematic with junction areas and estimated wire loads. Every figure below comes from the CI
+sign-off of this build (`.ci/run` on a clean clone, commit "Trim deck at chgtol 1e-14"), which ended in
+SIGNOFF FAIL only because the tt sine run stopped (below). The corners are tt at 1.20 V and 27 C, ss at
 1.08 V and -40 C, and ff at 1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | wake: EN to the first valid code, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
-| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E, whole trim run of this build |
-| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E, whole trim run of this build |
-| offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E, whole trim run of this build |
+| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E |
+| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
+| offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E |
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
-| DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, S |
-| converter offset across mid-scale, mV | none | 0.24 | 0.00 | 0.24 | dc, S |
-| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | 296.5 (missed) | 275.5 (missed) | startup, E, single runs |
-| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E, single runs |
-| largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.358 (missed) | 1.236 | 1.467 (missed) | dc, S |
+| DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, E |
+| converter offset across mid-scale, mV | none | 0.49 | 0.24 | 0.98 | dc, E |
+| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | 296.5 (missed) | 275.5 (missed) | startup, E |
+| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E |
+| largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.359 (missed) | 1.233 | 1.468 (missed) | dc, E |
+| SNDR of the tt sine, dB | at least 56 | no figure | | | tt, E |
 | power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
 | controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
 | preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
 
-The trim figures come from a whole trim run of this build (`signoff sim` at the three corners, 40 samples,
-and the crossing run), outside CI; `.ci/run` repeats it. The other E figures are from a CI sign-off, stopped
-after these benches, of an earlier build that differs only in the VBP fast copy in trim_bias, which touches
-the start-up and the first 100 ns of PRE; the S figures are from single runs of the dc bench. The SNDR of the tt sine and the power row are in the CI
-report of the present build; the power row (at most 400 uW) also needs the controller's routed power, which
-the flow will give.
+The tt sine run stopped with "timestep too small" at 17.45 us of 33 us, the solver failure that chgtol 1e-14
+ended in the trim deck; the long decks still run at 1e-13 (doc/design_notes.md, and `long_run_stop` in
+signoff/pending). The power row (at most 400 uW) also needs the controller's routed power, which the flow will
+give.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
@@ -133,9 +133,9 @@ runs both sign-off configurations.
 
 ## CPU time of the benches
 
-ngspice's own elapsed time of a run, one thread a run, from single runs made while this build was finished: tt
-31.8 min (with xtrtol 7), dc 13.6 min a corner, wake about 5 min a corner, trim about 2.2 min a sample (eight
-runs at once) at three corners of 40 samples and one crossing run, startup under 1 min, pd about 1 min. The
-trim deck runs with chgtol 1e-14, which doubles its time points, because at 1e-13 one to four of its 120 runs
-stopped with "timestep too small" (doc/design_notes.md). The total is over the 160 CPU-min aimed at, mostly
-in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run.
+ngspice's own time of each run in the CI sign-off of this build, one thread a run and eight runs at once: tt
+19.2 min up to its stop at 17.45 us (31.8 min for the whole run in an earlier single run), dc 18.1 to 18.5
+min a corner, wake 3.4 to 3.7 min a corner, trim 2.2 min a run for 121 runs (about 270 min in all, since the
+deck runs at chgtol 1e-14), startup under 1 min a corner, pd 1.2 min and power 5.6 min. The whole CI took
+about 60 min on 8 cores. The total is over the 160 CPU-min and the 45 min aimed at, mostly in the trim bench,
+and the item is on the pending list. `.ci/run` prints the table of every run once `make test` has passed.

@@ -171,6 +171,13 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   samples, extracted core), at about twice the CPU of a run (2.2 min against 1.1 min at ss, eight runs at
   once). Two ff samples run again at 1e-15 gave the same offsets within 1 uV; sample 19's search, whose
   first trial sits 0.09 mV from its turning point, ended on 16 there and on 15 at 1e-14.
+- **The tt sine stopped with "timestep too small" at 17.45 us in CI** (57740 time points, tt, chgtol 1e-13 with
+  xtrtol 7, extracted core), on the build whose trim runs all finished at chgtol 1e-14; the same deck had
+  finished in the CI run before. It is the same solver failure as the trim runs': a trim run of 95 clocks
+  stopped in 1 to 4 of 120 runs, and at that rate, an estimate, a run of 1584 clocks stops about one time in three. The long
+  decks (tt, dc, wake, startup) still run at chgtol 1e-13. At 1e-14 the trim runs took twice the time points,
+  which would take the tt sine to about an hour, past its 35 min aim and its 60 min time-out, so it was not
+  changed without a run to show it.
 - **The search and the conversions disagree by up to half a step.** In the trim runs at ff with chgtol 1e-13
   (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured by
   conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
