@@ -67,7 +67,7 @@ xphi phi clk en_src vdda 0 sg13g2_and2_2
 
 * abstol 1e-11: two of 120 samples at ss stopped with "timestep too small" at the default
 * chgtol 1e-14, the simulator's default, in place of the 1e-13 of the other decks: at 1e-13 the step control
-* missed the few-fF nodes of the latch and of the phase generator, and 1 to 3 of 120 runs stopped on a clock
+* missed the few-fF nodes of the latch and of the phase generator, and 1 to 4 of 120 runs stopped on a clock
 * edge with "timestep too small"
 .option method=gear reltol=1e-3 chgtol=1e-14 rshunt=1e12 abstol=1e-11
 .control

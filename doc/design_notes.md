@@ -156,38 +156,41 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   put the stops in the VBP fast copy once the boost ends, and the changes made there (one shared middle node,
   switching only the lower devices) moved the stops to other samples without ending them. Dumps of every node
   over the last time points of five stopped runs (copies of their decks, extracted core) put each stop in a
-  conversion, on a clock edge, with the latch regenerating and PHI's non-overlap generator switching at once,
-  and none in the search. The last accepted steps there were 50 to 370 ps long while nodes moved at 0.6 to
-  5 V/ns, 0.2 to 0.4 V a step. chgtol 1e-13 sets the truncation-error floor at 0.1 pC, so the step control
-  hardly sees a node of a few fF, and the solver stepped over regenerative edges into a point from which no
-  step, down to 1e-21 s, converged; the node values then went to NaN. Knobs that only perturb the run moved
-  the stops to other samples: a 0.5 ns step limit stopped ss sample 20 (ff all 40 finished), 0.25 ns ff
-  sample 9, reltol 5e-4 ss sample 33 and ff sample 14, and the trapezoidal rule 4 of 120 runs, each time
-  samples that had finished before; xtrtol=7 finished at ff but 3 of its 40 runs gave decisions that are not
-  monotonic in the input. itl4=100, vntol 1e-5, 1e-18 F cshunt and 1 Gohm from
-  the top plates to VCMI left ff sample 29 stopping at the same instant. chgtol 1e-14, ngspice's default,
-  finished ff samples 25 and 29 with twice the time points. The trim deck now sets chgtol 1e-14,
-  and a whole trim run with it finished all 120 runs and the crossing runs (trim, the three corners of 40
-  samples, extracted core), at about twice the CPU of a run (2.2 min against 1.1 min at ss, eight runs at
-  once). Two ff samples run again at 1e-15 gave the same offsets within 1 uV; sample 19's search, whose
-  first trial sits 0.09 mV from its turning point, ended on 16 there and on 15 at 1e-14.
-- **The tt sine stopped with "timestep too small" at 17.45 us in CI** (57740 time points, tt, chgtol 1e-13 with
-  xtrtol 7, extracted core), on the build whose trim runs all finished at chgtol 1e-14; the same deck had
-  finished in the CI run before. It is the same solver failure as the trim runs': a trim run of 95 clocks
-  stopped in 1 to 4 of 120 runs, and at that rate, an estimate, a run of 1584 clocks stops about one time in three. The long
-  decks (tt, dc, wake, startup) still run at chgtol 1e-13. At 1e-14 the trim runs took twice the time points,
-  which would take the tt sine to about an hour, past its 35 min aim and its 60 min time-out, so it was not
-  changed without a run to show it.
+  conversion, on a clock edge, with the latch regenerating and PHI's non-overlap generator switching at once;
+  none of the 14 stops seen in whole runs, at 1.07 to 1.96 us, fell in the search, which ends near 0.94 us.
+  The last accepted steps there were 50 to 370 ps long while nodes moved at 0.6 to 5 V/ns, 0.2 to 0.4 V a
+  step. chgtol 1e-13 sets the truncation-error floor at 0.1 pC, so the step control hardly sees a node of a
+  few fF, and the solver stepped over regenerative edges into a point from which no step, down to 1e-21 s,
+  converged (after the stop, `show` printed NaN for the device currents of ff sample 29). Knobs that only
+  perturb the run moved the stops to other samples: a 0.5 ns step limit stopped ss sample 20 (ff all 40
+  finished), 0.25 ns ff sample 9, reltol 5e-4 ss sample 33 and ff sample 14, and the trapezoidal rule 4 of 120
+  runs, each time samples that had finished before; xtrtol=7 finished at ff but 3 of its 40 runs gave
+  decisions that are not monotonic in the input. itl4=100, vntol 1e-5, 1e-18 F cshunt and 1 Gohm from the top
+  plates to VCMI left ff sample 29 stopping at the same instant. chgtol 1e-14, ngspice's default, finished ff
+  samples 25 and 29 with twice the time points. The trim deck now sets chgtol 1e-14, and a whole trim run with
+  it finished all 120 runs and the crossing runs (trim, the three corners of 40 samples, extracted core), at
+  about twice the CPU of a run (2.2 min against 1.1 min at ss, eight runs at once). Two ff samples run again
+  at 1e-15 gave the same offsets within 1 uV; sample 19's search, whose first trial sits 0.09 mV from its
+  turning point, ended on 16 there and on 15 at 1e-14.
+- **The tt sine stopped with "timestep too small" at 17.45 us in CI** (57740 time points, tt, chgtol 1e-13
+  with xtrtol 7, extracted core), on the build whose trim runs all finished at chgtol 1e-14. The part of the
+  previous CI record on hand names only the trim rows as failed, but it does not show the sine's run. It is
+  taken to be the same solver failure as the trim runs' (its dump was not examined): a trim run of 95 clocks
+  stopped in 1 to 4 of 120 runs, and at that rate, an estimate, a run of 1584 clocks stops about one time in
+  three. The long decks (tt, dc, wake, startup) still run at chgtol 1e-13. A tt run at 1e-14, started outside
+  CI, had used 50 CPU-min without finishing when it was stopped. At 1e-14 the trim runs took twice the time
+  points, so the tt sine would take about an hour or more, past its 35 min aim and near its 60 min time-out,
+  and the deck was not changed without a whole run to show it.
 - **The search and the conversions disagree by up to half a step.** In the trim runs at ff with chgtol 1e-13
-  (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured by
-  conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
+  (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured
+  by conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
   kept 16. The preamp output difference during the search moves by 9.2 to 10 mV a code, the 15/16 carry
   included, while the conversions saw that step as 0.37 to 0.87 mV against about 1.2 mV for the other codes
   (dumps of samples 2 and 19, extracted core). Ending the boost three clocks earlier left the codes and
   offsets of samples 4, 18, 19, 24 and 25 unchanged, and letting the top plates float during each search
   decision, as they do in a conversion, changed one code of 40 (sample 26, to a nearer one) and none of the
-  three (copies of the deck with the controller changed). With chgtol 1e-14 the same samples read
-  differently (sample 19 at code 15: -0.28 mV at 1e-13, -0.56 mV at 1e-14; sample 18 now keeps 16), so part of the
+  three (copies of the deck with the controller changed). With chgtol 1e-14 the same samples read differently
+  (sample 19 at code 15: -0.28 mV at 1e-13, -0.56 mV at 1e-14; sample 18 now keeps 16), so part of the
   disagreement was the solver's, but sample 37 still ends on 14 with +0.94 mV where 13 was nearer (trim, ff,
   chgtol 1e-14, extracted core). The cause is not found. It sets the worst trimmed offset, and it is the
   likely cause of the code that changes between wakes at tt (trim_repeat).
