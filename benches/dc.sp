@@ -10,6 +10,7 @@ pyrwake dc: twelve code centres, extremes back to back, then eight levels across
 
 * level k is applied in the middle of the conversion before the one that samples it
 .param tclk = {1/48e6}
+.param vicm = 0.5
 .param ten = {10n + 1.75*tclk}
 .param tfirst = {10n + 2*tclk}
 .param vd0 = {(((5+0.5)/512)-1)*vref}
@@ -36,46 +37,46 @@ pyrwake dc: twelve code centres, extremes back to back, then eight levels across
 
 vclk clk_src 0 pulse(0 {vddd} 10n 200p 200p {tclk/2-200p} {tclk})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
-vip vip_src 0 pwl(0 {0.5+vd0/2}
-+ {tfirst+56*tclk} {0.5+vd0/2} {tfirst+56*tclk+1n} {0.5+vd1/2}
-+ {tfirst+80*tclk} {0.5+vd1/2} {tfirst+80*tclk+1n} {0.5+vd2/2}
-+ {tfirst+104*tclk} {0.5+vd2/2} {tfirst+104*tclk+1n} {0.5+vd3/2}
-+ {tfirst+128*tclk} {0.5+vd3/2} {tfirst+128*tclk+1n} {0.5+vd4/2}
-+ {tfirst+152*tclk} {0.5+vd4/2} {tfirst+152*tclk+1n} {0.5+vd5/2}
-+ {tfirst+176*tclk} {0.5+vd5/2} {tfirst+176*tclk+1n} {0.5+vd6/2}
-+ {tfirst+200*tclk} {0.5+vd6/2} {tfirst+200*tclk+1n} {0.5+vd7/2}
-+ {tfirst+224*tclk} {0.5+vd7/2} {tfirst+224*tclk+1n} {0.5+vd8/2}
-+ {tfirst+248*tclk} {0.5+vd8/2} {tfirst+248*tclk+1n} {0.5+vd9/2}
-+ {tfirst+272*tclk} {0.5+vd9/2} {tfirst+272*tclk+1n} {0.5+vd10/2}
-+ {tfirst+296*tclk} {0.5+vd10/2} {tfirst+296*tclk+1n} {0.5+vd11/2}
-+ {tfirst+320*tclk} {0.5+vd11/2} {tfirst+320*tclk+1n} {0.5+vd12/2}
-+ {tfirst+344*tclk} {0.5+vd12/2} {tfirst+344*tclk+1n} {0.5+vd13/2}
-+ {tfirst+368*tclk} {0.5+vd13/2} {tfirst+368*tclk+1n} {0.5+vd14/2}
-+ {tfirst+392*tclk} {0.5+vd14/2} {tfirst+392*tclk+1n} {0.5+vd15/2}
-+ {tfirst+416*tclk} {0.5+vd15/2} {tfirst+416*tclk+1n} {0.5+vd16/2}
-+ {tfirst+440*tclk} {0.5+vd16/2} {tfirst+440*tclk+1n} {0.5+vd17/2}
-+ {tfirst+464*tclk} {0.5+vd17/2} {tfirst+464*tclk+1n} {0.5+vd18/2}
-+ {tfirst+488*tclk} {0.5+vd18/2} {tfirst+488*tclk+1n} {0.5+vd19/2})
-vin vin_src 0 pwl(0 {0.5-vd0/2}
-+ {tfirst+56*tclk} {0.5-vd0/2} {tfirst+56*tclk+1n} {0.5-vd1/2}
-+ {tfirst+80*tclk} {0.5-vd1/2} {tfirst+80*tclk+1n} {0.5-vd2/2}
-+ {tfirst+104*tclk} {0.5-vd2/2} {tfirst+104*tclk+1n} {0.5-vd3/2}
-+ {tfirst+128*tclk} {0.5-vd3/2} {tfirst+128*tclk+1n} {0.5-vd4/2}
-+ {tfirst+152*tclk} {0.5-vd4/2} {tfirst+152*tclk+1n} {0.5-vd5/2}
-+ {tfirst+176*tclk} {0.5-vd5/2} {tfirst+176*tclk+1n} {0.5-vd6/2}
-+ {tfirst+200*tclk} {0.5-vd6/2} {tfirst+200*tclk+1n} {0.5-vd7/2}
-+ {tfirst+224*tclk} {0.5-vd7/2} {tfirst+224*tclk+1n} {0.5-vd8/2}
-+ {tfirst+248*tclk} {0.5-vd8/2} {tfirst+248*tclk+1n} {0.5-vd9/2}
-+ {tfirst+272*tclk} {0.5-vd9/2} {tfirst+272*tclk+1n} {0.5-vd10/2}
-+ {tfirst+296*tclk} {0.5-vd10/2} {tfirst+296*tclk+1n} {0.5-vd11/2}
-+ {tfirst+320*tclk} {0.5-vd11/2} {tfirst+320*tclk+1n} {0.5-vd12/2}
-+ {tfirst+344*tclk} {0.5-vd12/2} {tfirst+344*tclk+1n} {0.5-vd13/2}
-+ {tfirst+368*tclk} {0.5-vd13/2} {tfirst+368*tclk+1n} {0.5-vd14/2}
-+ {tfirst+392*tclk} {0.5-vd14/2} {tfirst+392*tclk+1n} {0.5-vd15/2}
-+ {tfirst+416*tclk} {0.5-vd15/2} {tfirst+416*tclk+1n} {0.5-vd16/2}
-+ {tfirst+440*tclk} {0.5-vd16/2} {tfirst+440*tclk+1n} {0.5-vd17/2}
-+ {tfirst+464*tclk} {0.5-vd17/2} {tfirst+464*tclk+1n} {0.5-vd18/2}
-+ {tfirst+488*tclk} {0.5-vd18/2} {tfirst+488*tclk+1n} {0.5-vd19/2})
+vip vip_src 0 pwl(0 {vicm+vd0/2}
++ {tfirst+56*tclk} {vicm+vd0/2} {tfirst+56*tclk+1n} {vicm+vd1/2}
++ {tfirst+80*tclk} {vicm+vd1/2} {tfirst+80*tclk+1n} {vicm+vd2/2}
++ {tfirst+104*tclk} {vicm+vd2/2} {tfirst+104*tclk+1n} {vicm+vd3/2}
++ {tfirst+128*tclk} {vicm+vd3/2} {tfirst+128*tclk+1n} {vicm+vd4/2}
++ {tfirst+152*tclk} {vicm+vd4/2} {tfirst+152*tclk+1n} {vicm+vd5/2}
++ {tfirst+176*tclk} {vicm+vd5/2} {tfirst+176*tclk+1n} {vicm+vd6/2}
++ {tfirst+200*tclk} {vicm+vd6/2} {tfirst+200*tclk+1n} {vicm+vd7/2}
++ {tfirst+224*tclk} {vicm+vd7/2} {tfirst+224*tclk+1n} {vicm+vd8/2}
++ {tfirst+248*tclk} {vicm+vd8/2} {tfirst+248*tclk+1n} {vicm+vd9/2}
++ {tfirst+272*tclk} {vicm+vd9/2} {tfirst+272*tclk+1n} {vicm+vd10/2}
++ {tfirst+296*tclk} {vicm+vd10/2} {tfirst+296*tclk+1n} {vicm+vd11/2}
++ {tfirst+320*tclk} {vicm+vd11/2} {tfirst+320*tclk+1n} {vicm+vd12/2}
++ {tfirst+344*tclk} {vicm+vd12/2} {tfirst+344*tclk+1n} {vicm+vd13/2}
++ {tfirst+368*tclk} {vicm+vd13/2} {tfirst+368*tclk+1n} {vicm+vd14/2}
++ {tfirst+392*tclk} {vicm+vd14/2} {tfirst+392*tclk+1n} {vicm+vd15/2}
++ {tfirst+416*tclk} {vicm+vd15/2} {tfirst+416*tclk+1n} {vicm+vd16/2}
++ {tfirst+440*tclk} {vicm+vd16/2} {tfirst+440*tclk+1n} {vicm+vd17/2}
++ {tfirst+464*tclk} {vicm+vd17/2} {tfirst+464*tclk+1n} {vicm+vd18/2}
++ {tfirst+488*tclk} {vicm+vd18/2} {tfirst+488*tclk+1n} {vicm+vd19/2})
+vin vin_src 0 pwl(0 {vicm-vd0/2}
++ {tfirst+56*tclk} {vicm-vd0/2} {tfirst+56*tclk+1n} {vicm-vd1/2}
++ {tfirst+80*tclk} {vicm-vd1/2} {tfirst+80*tclk+1n} {vicm-vd2/2}
++ {tfirst+104*tclk} {vicm-vd2/2} {tfirst+104*tclk+1n} {vicm-vd3/2}
++ {tfirst+128*tclk} {vicm-vd3/2} {tfirst+128*tclk+1n} {vicm-vd4/2}
++ {tfirst+152*tclk} {vicm-vd4/2} {tfirst+152*tclk+1n} {vicm-vd5/2}
++ {tfirst+176*tclk} {vicm-vd5/2} {tfirst+176*tclk+1n} {vicm-vd6/2}
++ {tfirst+200*tclk} {vicm-vd6/2} {tfirst+200*tclk+1n} {vicm-vd7/2}
++ {tfirst+224*tclk} {vicm-vd7/2} {tfirst+224*tclk+1n} {vicm-vd8/2}
++ {tfirst+248*tclk} {vicm-vd8/2} {tfirst+248*tclk+1n} {vicm-vd9/2}
++ {tfirst+272*tclk} {vicm-vd9/2} {tfirst+272*tclk+1n} {vicm-vd10/2}
++ {tfirst+296*tclk} {vicm-vd10/2} {tfirst+296*tclk+1n} {vicm-vd11/2}
++ {tfirst+320*tclk} {vicm-vd11/2} {tfirst+320*tclk+1n} {vicm-vd12/2}
++ {tfirst+344*tclk} {vicm-vd12/2} {tfirst+344*tclk+1n} {vicm-vd13/2}
++ {tfirst+368*tclk} {vicm-vd13/2} {tfirst+368*tclk+1n} {vicm-vd14/2}
++ {tfirst+392*tclk} {vicm-vd14/2} {tfirst+392*tclk+1n} {vicm-vd15/2}
++ {tfirst+416*tclk} {vicm-vd15/2} {tfirst+416*tclk+1n} {vicm-vd16/2}
++ {tfirst+440*tclk} {vicm-vd16/2} {tfirst+440*tclk+1n} {vicm-vd17/2}
++ {tfirst+464*tclk} {vicm-vd17/2} {tfirst+464*tclk+1n} {vicm-vd18/2}
++ {tfirst+488*tclk} {vicm-vd18/2} {tfirst+488*tclk+1n} {vicm-vd19/2})
 
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 .control

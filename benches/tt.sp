@@ -19,7 +19,9 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
 vip vip_src 0 sin(0.5 {amplitude} {fin})
 vin vin_src 0 sin(0.5 {-amplitude} {fin})
 
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* chgtol 1e-14, the simulator's default: at 1e-13 the run stopped with "timestep too small" at 17.45 us,
+* as 1 to 4 of 120 trim runs did
+.option method=gear reltol=1e-3 chgtol=1e-14 rshunt=1e12
 * xtrtol chosen on figures, see doc/design_notes.md
 .option xtrtol=7
 .control

@@ -173,14 +173,12 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   at 1e-15 gave the same offsets within 1 uV; sample 19's search, whose first trial sits 0.09 mV from its
   turning point, ended on 16 there and on 15 at 1e-14.
 - **The tt sine stopped with "timestep too small" at 17.45 us in CI** (57740 time points, tt, chgtol 1e-13
-  with xtrtol 7, extracted core), on the build whose trim runs all finished at chgtol 1e-14. The part of the
-  previous CI record on hand names only the trim rows as failed, but it does not show the sine's run. It is
-  taken to be the same solver failure as the trim runs' (its dump was not examined): a trim run of 95 clocks
-  stopped in 1 to 4 of 120 runs, and at that rate, an estimate, a run of 1584 clocks stops about one time in
-  three. The long decks (tt, dc, wake, startup) still run at chgtol 1e-13. A tt run at 1e-14, started outside
-  CI, had used 50 CPU-min without finishing when it was stopped. At 1e-14 the trim runs took twice the time
-  points, so the tt sine would take about an hour or more, past its 35 min aim and near its 60 min time-out,
-  and the deck was not changed without a whole run to show it.
+  with xtrtol 7, extracted core), on the build whose trim runs all finished at chgtol 1e-14. A single run of
+  the same deck stopped at the same instant, so the stop is repeatable. The dump was not examined, so it is
+  taken to be the trim runs' solver failure. The tt deck now sets chgtol 1e-14, and the whole sine finished
+  with 60.97 dB in 42.4 min (200504 time points against 57740 up to the stop at 1e-13; tt, single run,
+  extracted core). The switch stress there is 1.340 V. The dc, wake and startup decks still run at 1e-13 and
+  finished at every corner in CI.
 - **The search and the conversions disagree by up to half a step.** In the trim runs at ff with chgtol 1e-13
   (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured
   by conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
@@ -219,8 +217,19 @@ The trim was run again on the present build with the extracted core (nominal die
 now ends on 15 with -0.17 mV (offset +0.54 mV at 16; chgtol 1e-13 with a 0.5 ns step limit) and 0.31 mV with
 the deck's chgtol 1e-14. That crossing is held by the project's row `trim_crossing` (at most 1.5 mV). At ss,
 -40 C and 1.32 V it ends on 15 with -0.58 mV where 16 gave +0.26 mV (chgtol 1e-13, 0.5 ns step limit), the
-disagreement between search and conversions above. Passives against transistors and the input common-mode
-range are not run yet.
+disagreement between search and conversions above.
+
+Passives were crossed against the devices on the present build (extracted core, nominal die), with the
+resistors and capacitors at wcs beside ff devices at 105 C, and at bcs beside ss devices at -40 C and 1.08 V.
+With ff devices at 1.32 V the CM loop keeps 70.1 degrees (cmloop), the common mode settles in 254.5 ns and
+VCMI in 213 ns (startup), and the first valid code comes 1.422 us after EN (wake). The trim, run there at
+1.08 V as the row `trim_crossing` asks, leaves 0.16 mV (trim). With ss devices the figures are 74.7 degrees,
+192 ns and 192 ns, 1.422 us, and 0.12 mV. Only the common-mode start-up misses, by 4.5 ns, which is the
+pending cm_startup row at ff.
+
+The dc bench was run at tt with the input common mode at 0.4 V and at 0.6 V (parameter `vicm` of the deck,
+0.5 V in CI). Both give no code error and the same converter offset, 0.488 mV, as at 0.5 V. The switch
+stress reads 1.379 V at 0.4 V and 1.335 V at 0.6 V, against 1.359 V at 0.5 V in CI (pending switch_stress).
 
 ## Comparator core layout
 
