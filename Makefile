@@ -89,7 +89,7 @@ sta:
 	@echo "make sta: the controller has no OpenROAD flow script yet"; exit 1
 
 datasheet:
-	@echo "make datasheet: the datasheet generator is not written yet; doc/datasheet.md is maintained by hand"; exit 1
+	@echo "make datasheet: the datasheet and its generator are not written yet"; exit 1
 
 clean:
 	rm -rf build
