@@ -14,6 +14,7 @@ OFFSET_LEVELS_LSB = [-0.875 + 0.25 * k for k in range(8)]
 SINE_CYCLES = 29
 SINE_SAMPLES = 64
 WAKE_TOLERANCE_LSB = 2
+FLAT_CLOCKS = 5
 
 
 def tt(folder, vddd):
@@ -117,11 +118,17 @@ def startup(folder, vddd):
     pre_end = measure.falling_edges(time, measure.column(table, "xdut.pre"), vddd / 2)
     if pre_end.size != 1 or np.count_nonzero(instants > pre_end[0]) < 3:
         raise measure.MeasureError("fewer than three clocks after PRE in the record")
-    settle = measure.settle_time(instants, common, start[0], common[-1], 0.010)
-    vcmi_settle = measure.settle_time(instants, vcmi, start[0], vcmi[-1], 0.001)
     print(f"output common mode {common[-1]:.4f} V, VCMI {vcmi[-1]:.4f} V at {instants[-1] * 1e9:.1f} ns")
-    print(f"cm_settle_ns = {settle * 1e9:.2f}")
-    print(f"vcmi_settle_ns = {vcmi_settle * 1e9:.2f}")
+    # the last value stands for the final one only if the record ends flat, to a tenth of the band;
+    # a figure that the record cannot give is left out, so its row has no value
+    for name, figure, values, band in (("output common mode", "cm_settle_ns", common, 0.010),
+                                       ("VCMI", "vcmi_settle_ns", vcmi, 0.001)):
+        drift = measure.final_span(values, FLAT_CLOCKS)
+        if drift > band / 10:
+            print(f"no {figure}: {name} still moves by {drift * 1e3:.2f} mV over the last {FLAT_CLOCKS} clocks")
+            continue
+        settle = measure.settle_time(instants, values, start[0], values[-1], band)
+        print(f"{figure} = {settle * 1e9:.2f}")
 
 
 BENCHES = {"tt": tt, "dc": dc, "wake": wake, "trim": trim, "startup": startup}

@@ -9,6 +9,7 @@ pyrwake startup: enable from power-down with the top plates at 0 V, preamp outpu
 .include benches/harness.spice
 
 * EN rises just before a clock edge; PRE ends 14 clocks later and the trim search runs after it
+* the record ends before the first conversion, which starts about 0.94 us after EN
 .param tclk = {1/48e6}
 .param tfirst = {10n + 2*tclk}
 .param ten = {tfirst - tclk/4}
@@ -24,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en clk xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn
-tran 0.5n 0.48u
+tran 0.5n 0.93u
 rusage everything
 linearize
 wrdata startup.txt en clk xdut.pre xdut.eq xdut.outp xdut.outn xdut.vcmi xdut.vcmo xdut.topp xdut.topn

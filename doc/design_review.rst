@@ -126,7 +126,8 @@ the first whole converter added E1, E2 and D1 to D5.
        limit, and the co-simulation carries no spare control.
      - The controller raises SEARCH 8.5 clocks into PRE, and trim_bias ends the reference boost and the
        preamp pre-charge on it. The boost fingers are switched at their gates, and the reference buffers run
-       on static tails. The output CM still takes 296.5 ns at ss and 275.5 ns at ff.
+       on static tails. The output CM still takes 317 ns at ff, and at ss it is still moving
+       when the first conversion starts (doc/design_notes.md).
      - ``startup`` at every corner; the ss and ff figures are on the pending list.
    * - D3
      - serious

@@ -154,6 +154,15 @@ def settle_time(time, signal, start, final, tolerance):
     return float(times[last + 1] - start)
 
 
+def final_span(values, count):
+    """Spread, largest less smallest, of the last count values."""
+    values = np.asarray(values, dtype=float)
+    if count < 2 or values.size < count:
+        raise MeasureError(f"{values.size} values, at least {max(count, 2)} needed")
+    last = values[-count:]
+    return float(last.max() - last.min())
+
+
 def threshold_from_decisions(inputs, decisions):
     """Input where a comparator flips, from inputs and the decisions taken on them (1: above)."""
     inputs = np.asarray(inputs, dtype=float)

@@ -106,6 +106,18 @@ def test_settle_time_of_an_exponential():
         measure.settle_time(time, signal, 0.0, 0.7, 0.01)
 
 
+def test_final_span_reads_only_the_last_values_in_either_order():
+    assert measure.final_span([0.0, 5.0, 1.0, 2.0, 3.0], 3) == pytest.approx(2.0)
+    assert measure.final_span([0.0, 5.0, 1.0, 2.0, 3.0], 5) == pytest.approx(5.0)
+    assert measure.final_span([3.0, 2.0, 1.0, 5.0, 0.0], 3) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("count", [1, 6])
+def test_final_span_refuses_too_few_values(count):
+    with pytest.raises(measure.MeasureError):
+        measure.final_span([0.0, 1.0, 2.0, 3.0, 4.0], count)
+
+
 def test_threshold_lies_between_the_decisions_in_either_order():
     inputs = [0.0, -8e-3, -4e-3, -2e-3, -3e-3]
     decisions = [1, 0, 0, 1, 0]

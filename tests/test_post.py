@@ -81,6 +81,21 @@ def test_startup_refuses_a_record_without_its_clock(tmp_path):
         post.startup(tmp_path, VDD)
 
 
+@pytest.mark.parametrize("name, per_clock, kept", [("xdut.outp", 0.6e-3, "vcmi_settle_ns"),
+                                                   ("xdut.vcmi", 0.06e-3, "cm_settle_ns")])
+def test_startup_leaves_out_a_figure_still_moving_at_the_end(tmp_path, capsys, name, per_clock, kept):
+    # a slow ramp that stays inside its band for the last clocks but is not yet final
+    table = startup_table(20e-9, 40e-9)
+    ramp = per_clock * table["time"] / TCLK
+    table[name] = table[name] + ramp
+    if name == "xdut.outp":
+        table["xdut.outn"] = table["xdut.outn"] + ramp
+    write(tmp_path / "startup.txt", table)
+    post.startup(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert list(found) == [kept]
+
+
 def wake_table(first_code, delay, trims=(16, 16)):
     time = np.arange(0, 3e-6, 0.5e-9)
     enables = [0.1e-6, 1.7e-6]

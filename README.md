@@ -64,8 +64,9 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
 converter is the schematic with junction areas and estimated wire loads. The figures below come from the CI
 sign-off of the commit "Trim deck at chgtol 1e-14" (`.ci/run` on a clean clone), whose circuits and decks
-this build keeps, except the tt sine. That run stopped there, and the tt deck now sets chgtol 1e-14; its
-figure comes from a single run of the tt bench at tt with that deck. The corners are tt at 1.20 V and 27 C, ss
+this build keeps, except the tt sine and the start-up. The sine run stopped there, and the tt deck now sets
+chgtol 1e-14. The startup deck now records to 0.93 us and gives a figure only where the record ends flat.
+Those figures come from single runs of the two benches with the present decks. The corners are tt at 1.20 V and 27 C, ss
 at 1.08 V and -40 C, and ff at 1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
@@ -77,8 +78,8 @@ at 1.08 V and -40 C, and ff at 1.32 V and 105 C.
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
 | DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, E |
 | converter offset across mid-scale, mV | none | 0.49 | 0.24 | 0.98 | dc, E |
-| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | 296.5 (missed) | 275.5 (missed) | startup, E |
-| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E |
+| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | no figure, still moving at 0.93 us (missed) | 317 (missed) | startup, E, single runs |
+| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E, single runs |
 | largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.359 (missed) | 1.233 | 1.468 (missed) | dc, E |
 | SNDR of the tt sine, dB | at least 56 | 60.97 | | | tt, E, single run |
 | power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
@@ -135,7 +136,7 @@ runs both sign-off configurations.
 
 ngspice's own time of each run, one thread a run and eight runs at once in the CI sign-off of "Trim deck at
 chgtol 1e-14": dc 18.1 to 18.5 min a corner, wake 3.4 to 3.7 min a corner, trim 2.2 min a run for 121 runs
-(about 270 min in all, since the deck runs at chgtol 1e-14), startup under 1 min a corner, pd 1.2 min and
+(about 270 min in all, since the deck runs at chgtol 1e-14), startup 1.5 min a corner (single runs of the present 0.93 us deck), pd 1.2 min and
 power 5.6 min. The tt sine at chgtol 1e-14 took 42.4 min in a single run. That CI took about 54 min on 8
 cores. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at, mostly in the trim bench,
 and the item is on the pending list. `.ci/run` prints the table of every run once `make test` has passed.
