@@ -239,10 +239,11 @@ disagreement between search and conversions above.
 Passives were crossed against the devices on the present build (extracted core, nominal die), with the
 resistors and capacitors at wcs beside ff devices at 105 C, and at bcs beside ss devices at -40 C and 1.08 V.
 With ff devices at 1.32 V the CM loop keeps 70.1 degrees (cmloop), the common mode settles in 254.5 ns and
-VCMI in 213 ns (startup, with the earlier 0.48 us record; see the start-up entry above), and the first valid code comes 1.422 us after EN (wake). The trim, run there at
-1.08 V as the row `trim_crossing` asks, leaves 0.16 mV (trim). With ss devices the figures are 74.7 degrees,
-192 ns and 192 ns, 1.422 us, and 0.12 mV. Only the common-mode start-up misses, by 4.5 ns, which is the
-pending cm_startup row at ff.
+VCMI in 213 ns (startup), and the first valid code comes 1.422 us after EN (wake). The trim, run there at 1.08
+V as the row `trim_crossing` asks, leaves 0.16 mV (trim). With ss devices the figures are 74.7 degrees, 192 ns
+and 192 ns, 1.422 us, and 0.12 mV. Only the common-mode start-up misses, by 4.5 ns, which is the pending
+cm_startup row at ff. Both start-up runs used the earlier 0.48 us record, which the start-up entry above
+corrects.
 
 The dc bench was run at tt with the input common mode at 0.4 V and at 0.6 V (parameter `vicm` of the deck,
 0.5 V in CI). Both give no code error and the same converter offset, 0.488 mV, as at 0.5 V. The switch
