@@ -151,20 +151,23 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 - **The start-up figure was read against a common mode still moving.** `cm_settle_ns` took the last point of a
   0.48 us record as the final value, while at ss the output common mode there sat 38 mV below VCMO and moved
   1.7 mV a clock. The record now runs to 0.93 us, just before the first conversion, and each figure is given
-  only if its last five clock samples lie within a tenth of its band. At tt the common mode settles in
-  150.5 ns and at ff in 317 ns (275.5 ns read before). At ss it is still 17 mV below VCMO at 0.93 us and moves
-  1.75 mV over the last five clocks, so the run gives no figure there (startup, the three corners, extracted
-  core). VCMI is flat in every run, with 213, 234 and 171.4 ns as before.
-  Probes of the release at SEARCH (copies of the startup deck, extracted core) show where the common mode
-  goes. At ff, before the release, VCMO is 8.1 mV and VBP 4.1 mV above their final values, the outputs sit at
-  VCMO and the load gates at VBP, 12.4 mV under the gate level that the loads need. The fixed capacitors keep
-  that charge, so the common mode steps to 33.9 mV above VCMO and decays at about 20 % a clock to 11 mV.
-  At ss the pre-charge holds the outputs only to 37 mV below VCMO, the release takes them to 55.8 mV below,
-  and the switched capacitors then close the gap at only 2 to 5 % a clock. Their switches to VCMO and to the
-  outputs are transmission gates near 0.54 V, where at ss and -40 C both devices are close to threshold,
-  which is the likely cause (not yet tested by a run). The common mode thus drifts through the trim search at
-  every corner, by about 40 mV at ss, 23 mV at ff and 10 mV at tt, which may add to the disagreement between
-  the search and the conversions below (not tested).
+  only if its last five clock samples lie within a tenth of its band. At tt the common mode settles in 150.5
+  ns and at ff in 317 ns (275.5 ns read before). At ss it is still 17 mV below VCMO at 0.93 us and moves 1.75
+  mV over the last five clocks, so the run gives no figure there (startup, the three corners, extracted core).
+  VCMI is flat in every run, with 213, 234 and 171.4 ns as before. Probes of the release at SEARCH (copies of
+  the startup deck, extracted core) show where the common mode goes. At ff, before the release, VCMO is 8.1 mV
+  and VBP 4.1 mV above their final values, the outputs sit at VCMO and the load gates at VBP, 12.4 mV under
+  the gate level that the loads need. The fixed capacitors keep that charge, so the common mode steps to 33.9
+  mV above VCMO and decays at about 20 % a clock to 11 mV. At ss the pre-charge holds the outputs only to 37
+  mV below VCMO, the release takes them to 55.8 mV below, and the switched capacitors then close the gap at
+  only 2 to 5 % a clock. Their switches to VCMO and to the outputs are transmission gates near 0.54 V, where
+  at ss and -40 C both devices are close to threshold, which is the likely cause. Widening them four times on
+  both sides (schematic core, ss, copies of the deck) speeds the close but ends 12.6 mV below VCMO, settling
+  in 317 ns, and widening only the VCMO side makes the common mode drift away, to 41 mV below VCMO at 0.93 us,
+  against about 7 mV below for the schematic core as built. The switches set both the rate and, through their
+  charge injection, the final level, so wider switches alone are not the fix. The common mode thus drifts
+  through the trim search at every corner, by about 40 mV at ss, 23 mV at ff and 10 mV at tt, which may add to
+  the disagreement between the search and the conversions below (not tested).
 - **The trim line took over 300 ns to settle at ss**, with 40 unit gates on eight diode units, so the trim
   search and the VBP replica's trim copies ran on a current still rising. The rail is one VBN copy at 5 uA and
   the line carries 32 diode units at four times the current. The line was also tried with a boosted source of
