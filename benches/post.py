@@ -46,32 +46,37 @@ def dc(folder, vddd):
 
 
 def wake(folder, vddd):
+    """Time from each EN rise to the first code within the tolerance of the input at its sampling instant."""
     table = measure.read_table(folder / "wake.txt")
     time = measure.column(table, "time")
-    enables = measure.rising_edges(time, measure.column(table, "en"), vddd / 2)
+    enable = measure.column(table, "en")
+    enables = measure.rising_edges(time, enable, vddd / 2)
+    disables = measure.falling_edges(time, enable, vddd / 2)
     ready, codes = measure.decode_codes(table, vddd)
     samples = measure.falling_edges(time, measure.column(table, "xdut.toprst"), vddd / 2)
     difference = measure.column(table, "vinp") - measure.column(table, "vinn")
     if enables.size != 2:
         raise measure.MeasureError(f"{enables.size} EN rises, 2 expected")
     for case, start in zip(("dc", "sine"), enables):
-        after = np.nonzero(ready > start)[0]
-        if after.size == 0:
-            print(f"{case}: no DRDY after EN")
-            continue
-        first = after[0]
-        trims = np.array([measure.sample(time, measure.column(table, f"trim{bit}"), ready[first])[0] for bit in range(5)])
+        stop = disables[disables > start][0] if np.any(disables > start) else time[-1]
+        inside = np.nonzero((ready > start) & (ready < stop))[0]
+        if inside.size == 0:
+            raise measure.MeasureError(f"{case}: no DRDY after EN")
+        trims = np.array([measure.sample(time, measure.column(table, f"trim{bit}"), ready[inside[0]])[0]
+                          for bit in range(5)])
         if np.any(np.abs(trims - vddd / 2) < 0.3 * vddd):
             raise measure.MeasureError(f"{case}: a trim bit is between levels at the first DRDY")
         print(f"{case}: trim code {int(sum(int(level > vddd / 2) << bit for bit, level in enumerate(trims)))}")
-        instant = samples[samples < ready[first]][-1]
-        expected = int(measure.ideal_code(measure.sample(time, difference, instant))[0])
-        error = int(codes[first]) - expected
-        print(f"{case}: first code {codes[first]}, input at its sampling instant gives {expected}")
-        if abs(error) > WAKE_TOLERANCE_LSB:
-            print(f"{case}: first code off by {error} LSB, so no wake time is given")
-            continue
-        print(f"wake_us = {(ready[first] - start) * 1e6:.4f}")
+        for count, index in enumerate(inside, 1):
+            instant = samples[samples < ready[index]][-1]
+            expected = int(measure.ideal_code(measure.sample(time, difference, instant))[0])
+            print(f"{case}: code {count} is {codes[index]}, input at its sampling instant gives {expected}")
+            if abs(int(codes[index]) - expected) <= WAKE_TOLERANCE_LSB:
+                print(f"wake_us = {(ready[index] - start) * 1e6:.4f}")
+                break
+        else:
+            # a wake that gives no valid code in the record voids the run, so the row cannot pass on the other
+            raise measure.MeasureError(f"{case}: no code within {WAKE_TOLERANCE_LSB} LSB in the record")
 
 
 def trim(folder, vddd):

@@ -96,7 +96,8 @@ the first whole converter added E1, E2 and D1 to D5.
        inside the lv range, and decays by leakage. The top plates are not switched to 0 V in power-down. PRE
        closes TOPRST, and the VCMI fast driver, which sinks as well as sources, brings them to VCMI.
      - ``wake``: EN falls in the last bit step of a conversion with VINP near 1.0 V and VINN near 0 V, and
-       returns a clock later with a full-scale sine running; its first code is within 2 LSB at every corner.
+       returns a clock later with a full-scale sine running; the wake time runs to the first code within
+       2 LSB, and at every corner that is the first code (252 against 254 at ss).
    * - E1
      - serious
      - The dc bench read code centres, which hide errors under 0.5 LSB. Off-centre levels at ff read one code

@@ -96,13 +96,17 @@ def test_startup_leaves_out_a_figure_still_moving_at_the_end(tmp_path, capsys, n
     assert list(found) == [kept]
 
 
-def wake_table(first_code, delay, trims=(16, 16)):
-    time = np.arange(0, 3e-6, 0.5e-9)
+def wake_table(first_code, delay, trims=(16, 16), later=None):
+    time = np.arange(0, 3.6e-6, 0.5e-9)
     enables = [0.1e-6, 1.7e-6]
     ready = [enables[0] + delay, enables[1] + delay]
+    codes = list(first_code)
+    if later is not None:
+        ready.append(ready[1] + 24 * TCLK)
+        codes.append(later)
     code = np.zeros_like(time, dtype=int)
-    code[time >= ready[0]] = first_code[0]
-    code[time >= ready[1]] = first_code[1]
+    for instant, value in zip(ready, codes):
+        code[time >= instant] = value
     table = {
         "time": time,
         "en": np.where((time >= enables[0]) & (time < 1.6e-6) | (time >= enables[1]), VDD, 0.0),
@@ -122,13 +126,15 @@ def wake_table(first_code, delay, trims=(16, 16)):
     return table
 
 
+def wake_times(output):
+    return [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("wake_us = ")]
+
+
 def test_wake_time_of_a_valid_first_code(tmp_path, capsys):
     # 0.5 V differential is code 768
     write(tmp_path / "wake.txt", wake_table((768, 770), 1.2e-6))
     post.wake(tmp_path, VDD)
-    output = capsys.readouterr().out
-    times = [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("wake_us = ")]
-    assert times == pytest.approx([1.2, 1.2], abs=1e-3)
+    assert wake_times(capsys.readouterr().out) == pytest.approx([1.2, 1.2], abs=1e-3)
 
 
 @pytest.mark.parametrize("trims", [(19, 6), (6, 19)])
@@ -140,12 +146,25 @@ def test_wake_reads_the_trim_code_of_each_wake(tmp_path, capsys, trims):
     assert f"sine: trim code {trims[1]}" in output
 
 
-def test_wake_gives_no_time_for_a_first_code_three_lsb_off(tmp_path, capsys):
-    write(tmp_path / "wake.txt", wake_table((768, 765), 1.2e-6))
+@pytest.mark.parametrize("first, later", [(765, 767), (771, 769)])
+def test_wake_time_runs_to_the_next_code_when_the_first_is_three_lsb_off(tmp_path, capsys, first, later):
+    write(tmp_path / "wake.txt", wake_table((768, first), 1.2e-6, later=later))
     post.wake(tmp_path, VDD)
     output = capsys.readouterr().out
-    assert output.count("wake_us = ") == 1
-    assert "sine: first code off by -3 LSB" in output
+    assert wake_times(output) == pytest.approx([1.2, 1.2 + 24 * TCLK * 1e6], abs=1e-3)
+    assert f"sine: code 1 is {first}, input at its sampling instant gives 768" in output
+
+
+def test_wake_refuses_a_wake_with_no_valid_code(tmp_path):
+    write(tmp_path / "wake.txt", wake_table((768, 765), 1.2e-6, later=772))
+    with pytest.raises(measure.MeasureError, match="sine: no code"):
+        post.wake(tmp_path, VDD)
+
+
+def test_wake_refuses_a_first_wake_whose_only_code_is_off(tmp_path):
+    write(tmp_path / "wake.txt", wake_table((771, 768), 1.2e-6))
+    with pytest.raises(measure.MeasureError, match="dc: no code"):
+        post.wake(tmp_path, VDD)
 
 
 def trim_table(threshold_before, threshold_after, found):

@@ -64,14 +64,15 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
 converter is the schematic with junction areas and estimated wire loads. The figures below come from the CI
 sign-off of the commit "Trim deck at chgtol 1e-14" (`.ci/run` on a clean clone), whose circuits and decks
-this build keeps, except the tt sine and the start-up. The sine run stopped there, and the tt deck now sets
-chgtol 1e-14. The startup deck now records to 0.93 us and gives a figure only where the record ends flat.
-Those figures come from single runs of the two benches with the present decks. The corners are tt at 1.20 V and 27 C, ss
+this build keeps, except the tt sine, the start-up and the wake. The sine run stopped there, and the tt deck
+now sets chgtol 1e-14. The startup deck now records to 0.93 us and gives a figure only where the record ends
+flat. The wake deck runs at chgtol 1e-14 to one more conversion, and its post times each wake to its first
+code within 2 LSB. Those figures come from single runs of the three benches with the present decks. The corners are tt at 1.20 V and 27 C, ss
 at 1.08 V and -40 C, and ff at 1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| wake: EN to the first valid code, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
+| wake: EN to the first valid code, both wakes, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E, single runs |
 | offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E |
 | offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
 | offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E |
@@ -135,8 +136,8 @@ runs both sign-off configurations.
 ## CPU time of the benches
 
 ngspice's own time of each run, one thread a run and eight runs at once in the CI sign-off of "Trim deck at
-chgtol 1e-14": dc 18.1 to 18.5 min a corner, wake 3.4 to 3.7 min a corner, trim 2.2 min a run for 121 runs
-(about 270 min in all, since the deck runs at chgtol 1e-14), startup 1.5 min a corner (single runs of the present 0.93 us deck), pd 1.2 min and
-power 5.6 min. The tt sine at chgtol 1e-14 took 42.4 min in a single run. That CI took about 54 min on 8
-cores. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at, mostly in the trim bench,
-and the item is on the pending list. `.ci/run` prints the table of every run once `make test` has passed.
+chgtol 1e-14": dc 18.1 to 18.5 min a corner, trim 2.2 min a run for 121 runs (about 270 min in all, since the
+deck runs at chgtol 1e-14), startup 1.5 min a corner (single runs of the present 0.93 us deck), pd 1.2 min and
+power 5.6 min. In single runs of the present decks, the tt sine took 42.4 min and the wake 7.7 to 8.0 min a
+corner, both at chgtol 1e-14. That CI took about 54 min on 8 cores. The total is over the 160 CPU-min, the 35
+min a run and the 45 min aimed at, mostly in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run once `make test` has passed.
