@@ -140,4 +140,5 @@ chgtol 1e-14": dc 18.1 to 18.5 min a corner, trim 2.2 min a run for 121 runs (ab
 deck runs at chgtol 1e-14), startup 1.5 min a corner (single runs of the present 0.93 us deck), pd 1.2 min and
 power 5.6 min. In single runs of the present decks, the tt sine took 42.4 min and the wake 7.7 to 8.0 min a
 corner, both at chgtol 1e-14. That CI took about 54 min on 8 cores. The total is over the 160 CPU-min, the 35
-min a run and the 45 min aimed at, mostly in the trim bench, and the item is on the pending list. `.ci/run` prints the table of every run once `make test` has passed.
+min a run and the 45 min aimed at, mostly in the trim bench, and the item is on the pending list. `.ci/run`
+prints the table of every run once `make test` has passed.

@@ -35,13 +35,13 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 - **The wake row was judged on one wake when the other gave no valid first code.** The bench post gave no wake
   time for a wake whose first code was more than 2 LSB from the input, so the row was judged on the other wake
   alone. At ss the first code after the one-clock EN drop was 252 where the input gave 255 (wake, chgtol
-  1e-13, extracted core, in a CI run stopped early, before this change), and the row still passed. The post
-  now gives the time to the first code within 2 LSB of each wake and voids the run when a wake has none. The
-  record runs to 3.95 us, one conversion more after the second wake. At chgtol 1e-13 the ss run then stopped
-  with "timestep too small" at 3.89 us, so the wake deck runs at 1e-14, at about 7.8 min a corner. There every
-  first code is within 2 LSB, the ss re-wake at 252 against 254, and the wake time is 1.422 us at every corner
-  (wake, the three corners, extracted core). The code of that re-wake moved by one between the two tolerances,
-  so it has little margin.
+  1e-13, extracted core, in a CI run stopped early, before this change), and the row would still have passed
+  on the first wake. The post now gives the time to the first code within 2 LSB of each wake and voids the run
+  when a wake has none. The record runs to 3.95 us, one conversion more after the second wake. At chgtol 1e-13
+  the ss run then stopped with "timestep too small" at 3.89 us, so the wake deck runs at 1e-14, at about 7.8
+  min a corner. There every first code is within 2 LSB, the ss re-wake at 252 against 254, and the wake time
+  is 1.422 us at every corner (wake, the three corners, extracted core). The code of that re-wake moved by one
+  between the two tolerances, so it has little margin.
 - **The start-up figure counted the latch kickback.** `cm_settle_ns` was the last time the output common mode
   left its 10 mV band, and every strobe kicks the preamp outputs by more than that, so the figure was the
   record's end. The common mode and VCMI are now read once a clock, 0.5 ns before CLK rises, at the end of
