@@ -62,27 +62,25 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 ## Results
 
 The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
-converter is the schematic with junction areas and estimated wire loads. The figures below come from the CI
-sign-off of the commit "Trim deck at chgtol 1e-14" (`.ci/run` on a clean clone), whose circuits and decks
-this build keeps, except the tt sine, the start-up and the wake. The sine run stopped there, and the tt deck
-now sets chgtol 1e-14. The startup deck now records to 0.93 us and gives a figure only where the record ends
-flat. The wake deck runs at chgtol 1e-14 to one more conversion, and its post times each wake to its first
-code within 2 LSB. Those figures come from single runs of the three benches with the present decks. The corners are tt at 1.20 V and 27 C, ss
-at 1.08 V and -40 C, and ff at 1.32 V and 105 C.
+converter is the schematic with junction areas and estimated wire loads. Every figure below comes from the CI
+sign-off of the commit "README and design notes: CPU paragraph and wake entry wording" (`.ci/run` on a clean
+clone), after which only text has changed. It ended in SIGNOFF PASS for the comparator core and SIGNOFF OPEN
+for the converter, with every open item on signoff/pending. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, and ff at
+1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| wake: EN to the first valid code, both wakes, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E, single runs |
+| wake: EN to the first valid code, both wakes, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
 | offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E |
 | offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
 | offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E |
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
 | DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, E |
 | converter offset across mid-scale, mV | none | 0.49 | 0.24 | 0.98 | dc, E |
-| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | no figure, still moving at 0.93 us (missed) | 317 (missed) | startup, E, single runs |
-| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E, single runs |
+| output CM within 10 mV of its final value, ns | at most 250 | 150.5 | no figure, still moving at 0.93 us (missed) | 317 (missed) | startup, E |
+| VCMI within 1 mV of its final value, ns | at most 250 (own row) | 213 | 234 | 171.4 | startup, E |
 | largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.359 (missed) | 1.233 | 1.468 (missed) | dc, E |
-| SNDR of the tt sine, dB | at least 56 | 60.97 | | | tt, E, single run |
+| SNDR of the tt sine, dB | at least 56 | 60.97 | | | tt, E |
 | power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
 | controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
 | preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
@@ -135,10 +133,10 @@ runs both sign-off configurations.
 
 ## CPU time of the benches
 
-ngspice's own time of each run, one thread a run and eight runs at once in the CI sign-off of "Trim deck at
-chgtol 1e-14": dc 18.1 to 18.5 min a corner, trim 2.2 min a run for 121 runs (about 270 min in all, since the
-deck runs at chgtol 1e-14), startup 1.5 min a corner (single runs of the present 0.93 us deck), pd 1.2 min and
-power 5.6 min. In single runs of the present decks, the tt sine took 42.4 min and the wake 7.7 to 8.0 min a
-corner, both at chgtol 1e-14. That CI took about 54 min on 8 cores. The total is over the 160 CPU-min, the 35
-min a run and the 45 min aimed at, mostly in the trim bench, and the item is on the pending list. `.ci/run`
-prints the table of every run once `make test` has passed.
+ngspice's own time of the runs in that CI sign-off, one thread a run and eight runs at once: trim 289.2 min
+for 121 runs (the deck runs at chgtol 1e-14), dc 71.1 min for three corners, tt 61.0 min (chgtol 1e-14), wake
+22.2 min for three corners (chgtol 1e-14), power 7.5 min, startup 5.8 min for three corners, pd 1.7 min, and
+the 43 cmloop runs under a minute, 458.4 min in all. The whole CI took 101 min on 8 cores, the tt sine alone
+running for its last 35 min. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at,
+mostly in the trim bench, and the item is on the pending list. `.ci/run` prints this table once `make test`
+has passed.
