@@ -143,8 +143,8 @@ the first whole converter added E1, E2 and D1 to D5.
      - The tt sine is 1584 clocks at about 1.8 CPU-s a clock, 47 min, so a run cap of 35 min and a CI of 45 min
        on 8 cores cannot close, and the fault reruns are not counted.
      - xtrtol is set bench by bench on figures (doc/design_notes.md). The tt deck needs chgtol 1e-14 to
-       finish and takes 42.4 min with xtrtol 7, so the run and CI aims are not met (``ci_cpu_time`` in
-       signoff/pending).
+       finish and takes 42.4 min with xtrtol 7 in a single run and 61.0 min in CI, so the run and CI aims
+       are not met (``ci_cpu_time`` in signoff/pending).
      - The CPU table that ``.ci/run`` prints.
    * - D5
      - serious

@@ -65,8 +65,8 @@ The comparator core (preamp and latch) is simulated from its capacitance-only ex
 converter is the schematic with junction areas and estimated wire loads. Every figure below comes from the CI
 sign-off of the commit "README and design notes: CPU paragraph and wake entry wording" (`.ci/run` on a clean
 clone), after which only text has changed. It ended in SIGNOFF PASS for the comparator core and SIGNOFF OPEN
-for the converter, with every open item on signoff/pending. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, and ff at
-1.32 V and 105 C.
+for the converter, with every open item on signoff/pending. The corners are tt at 1.20 V and 27 C, ss at 1.08
+V and -40 C, and ff at 1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|

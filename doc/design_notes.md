@@ -207,8 +207,9 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   the same deck stopped at the same instant, so the stop is repeatable. The dump was not examined, so it is
   taken to be the trim runs' solver failure. The tt deck now sets chgtol 1e-14, and the whole sine finished
   with 60.97 dB in 42.4 min (200504 time points against 57740 up to the stop at 1e-13; tt, single run,
-  extracted core). The switch stress there is 1.340 V. The dc, wake and startup decks still run at 1e-13 and
-  finished at every corner in CI.
+  extracted core), and in 61.0 CPU-min in CI with eight runs at once. The switch stress there is 1.340 V.
+  The dc and startup decks still run at 1e-13 and finished at every corner in CI. The wake deck moved to 1e-14
+  later (see the wake entry above).
 - **The search and the conversions disagree by up to half a step.** In the trim runs at ff with chgtol 1e-13
   (and a 0.5 ns step limit) samples 4, 18 and 19 ended on 15 where 16 was nearer: the offset at 16, measured
   by conversions, was +0.29, +0.18 and +0.09 mV and the search still stepped down, while sample 2 at +0.07 mV
@@ -252,11 +253,13 @@ disagreement between search and conversions above.
 Passives were crossed against the devices on the present build (extracted core, nominal die), with the
 resistors and capacitors at wcs beside ff devices at 105 C, and at bcs beside ss devices at -40 C and 1.08 V.
 With ff devices at 1.32 V the CM loop keeps 70.1 degrees (cmloop), the common mode settles in 254.5 ns and
-VCMI in 213 ns (startup), and the first valid code comes 1.422 us after EN (wake). The trim, run there at 1.08
-V as the row `trim_crossing` asks, leaves 0.16 mV (trim). With ss devices the figures are 74.7 degrees, 192 ns
-and 192 ns, 1.422 us, and 0.12 mV. Only the common-mode start-up misses, by 4.5 ns, which is the pending
-cm_startup row at ff. Both start-up runs used the earlier 0.48 us record, which the start-up entry above
-corrects.
+VCMI in 213 ns (startup), and the wake bench gives 1.422 us (wake). The trim, run there at 1.08 V as the row
+`trim_crossing` asks, leaves 0.16 mV (trim). With ss devices the figures are 74.7 degrees, 192 ns and 192 ns,
+1.422 us, and 0.12 mV. Only the common-mode start-up misses, by 4.5 ns, which is the pending cm_startup row at
+ff. Both start-up runs used the earlier 0.48 us record, which the start-up entry above corrects. Both wake
+runs used the earlier deck (3.44 us, chgtol 1e-13) and the earlier post, which gave no time for a re-wake
+whose first code was off, and their logs no longer show whether that code was within 2 LSB, so the crossing is
+not shown for the re-wake.
 
 The dc bench was run at tt with the input common mode at 0.4 V and at 0.6 V (parameter `vicm` of the deck,
 0.5 V in CI). Both give no code error and the same converter offset, 0.488 mV, as at 0.5 V. The switch
