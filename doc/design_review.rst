@@ -105,7 +105,10 @@ the first whole converter added E1, E2 and D1 to D5.
      - The trim line took over 300 ns to settle at ss, so the search ran on a rising unit current. It now
        carries 32 diode units at four times the current from a rail of five stacks. The dc bench ends with
        eight levels a quarter of an LSB apart across mid-scale and prints the converter's offset beside
-       dc_error. At tt the trim code still differs between the two wakes (15, then 16).
+       dc_error. The latch leans towards its previous decision by 0.3 mV at tt, so the search and the
+       conversions see different thresholds. A clear of Q between decisions made both wakes end on the same
+       code at every corner but stopped 2 of 40 trim runs at ss, and was not kept; the code that changes
+       between wakes at tt is on the pending list.
      - ``dc`` prints ``converter_offset_mv`` at every corner; ``wake`` prints the trim code of each wake.
    * - E2
      - serious
@@ -152,7 +155,6 @@ the first whole converter added E1, E2 and D1 to D5.
        reaches 1.6 mV against the 1.5 mV limit.
      - Not resized. The trim runs give a step of about 1.18 mV at ff, 0.87 at tt and 0.65 at ss (offset
        before trim over codes found at least 3 steps from 16), so the bound at ff is about 0.94 mV and the
-       range at ss is +-10 mV against 4.9 mV before trim. The units stay 0.2 x 10 um. The search and the
-       conversions disagree by up to half a step, so some runs end one code off, which sets the worst
-       trimmed offset (0.94 mV at ff); the cause is not found and it is on the pending list.
+       range at ss is +-10 mV against 4.9 mV before trim. The units stay 0.2 x 10 um. Runs that end one
+       code off come from the latch's memory (E1), which is on the pending list with the clear that was tried.
      - ``trim`` (``offset_trimmed``) on the extracted comparator core.

@@ -3,6 +3,11 @@
 * Iu is an eighth of a rail finger's current (about 0.94 uA) times wtrim/2u.
 .param wtrim=3.06u
 
+* Parallel copies of one kit device are written once with m=N, which simulates as N devices in one
+* evaluation. The kit scales the threshold and mobility mismatch with m, but draws the width and length
+* mismatch once for all N, which overstates it. So m is used only on bias devices; the trim bit units,
+* whose mismatch sets the trim steps, stay single devices.
+
 * control complements
 * minimum inverters, static loads
 xien_bn en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -55,32 +60,12 @@ xbnoff VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * pmos bias rail
 * Five vbn-diode copies in series make 1/5 of 5 uA. They track ibias better than one narrow device.
 * A single copy, its drain at 0.7 v, raised vcmi by 60 mV through dibl.
-* five such stacks, so that the rail settles under the trim source's gate
-xprn00 pbias VBN rail0_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn01 rail0_1 VBN rail0_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn02 rail0_2 VBN rail0_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn03 rail0_3 VBN rail0_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn04 rail0_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn10 pbias VBN rail1_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn11 rail1_1 VBN rail1_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn12 rail1_2 VBN rail1_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn13 rail1_3 VBN rail1_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn14 rail1_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn20 pbias VBN rail2_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn21 rail2_1 VBN rail2_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn22 rail2_2 VBN rail2_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn23 rail2_3 VBN rail2_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn24 rail2_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn30 pbias VBN rail3_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn31 rail3_1 VBN rail3_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn32 rail3_2 VBN rail3_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn33 rail3_3 VBN rail3_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn34 rail3_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn40 pbias VBN rail4_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn41 rail4_1 VBN rail4_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn42 rail4_2 VBN rail4_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn43 rail4_3 VBN rail4_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprn44 rail4_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* five such stacks, so that the rail settles under the trim source's gate; written as one stack with m=5
+xprn0 pbias VBN rail_1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+xprn1 rail_1 VBN rail_2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+xprn2 rail_2 VBN rail_3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+xprn3 rail_3 VBN rail_4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+xprn4 rail_4 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
 * rail diode, five 2u/2u fingers at 0.94 uA each
 xprd pbias pbias VDDA VDDA sg13_lv_pmos w=10u l=2u ng=5 as=2.04p ad=1.7p ps=13.4u pd=10.72u
 * holds the rail off in power-down
@@ -101,22 +86,8 @@ xvbpfd vbp_fast VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps
 * eight copies of the replica's series pair, 20 uA
 * The copy repeats the replica exactly, so that vbp keeps its value when the copy leaves.
 * The pairs share one middle node. Switching only the lower devices slowed vcmi to 296 to 317 ns.
-xvbpfn0 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm0 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn1 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm1 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn2 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm2 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn3 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm3 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn4 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm4 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn5 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm5 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn6 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm6 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfn7 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvbpfm7 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvbpfn0 vbp_fast vbn_boost vbpf_mid VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xvbpfm0 vbpf_mid vbn_boost VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
 * 16 trim units in unit fingers, eight times the replica's two
 * They stay on, switched at no terminal, so that the trim line takes no kick when the boost ends.
 xvbpft vbp_fast trim_bias VSS VSS sg13_lv_nmos w=3.2u l=10u ng=16 as=1.1p ad=1.1p ps=9u pd=9u
@@ -152,9 +123,7 @@ xviia vi_a cmi_ref vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=
 xviib vi_b VCMI vi_tail VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * static tail, 3 fingers of 5 uA, switched only by en
 * A boost here left a shift of 2 mV and a slow kick, against the 1 mV that vcmi must settle to.
-xvit vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvit1 vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvit2 vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvit vi_tail VBN vi_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=3
 * stacks the tail's leakage in power-down, 2 mV at 15 uA
 xvitsw vi_src EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * load diode
@@ -166,15 +135,9 @@ xvipc vi_c vi_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 * mirror diode, long against dibl, wide for headroom in pre
 xvinc vi_c vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * four copies of the load diode, 30 uA
-xviup0 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xviup1 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xviup2 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xviup3 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xviup0 VCMI vi_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * four copies of the mirror diode
-xvidn0 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvidn1 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvidn2 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvidn3 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvidn0 VCMI vi_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * output devices off in power-down
 xvioffa vi_a EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvioffb vi_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -195,9 +158,7 @@ xvoib vo_b VCMO vo_tail VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40
 * static tail, 3 fingers of 5 uA, switched only by en
 * A boost here raised vo_tail by 50 mV when it ended, which cgs of xvoia carried onto cmo_ref,
 * a 270 kohm node, and vcmo followed it by 45 mV.
-xvot vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvot1 vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvot2 vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvot vo_tail VBN vo_src VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=3
 * stacks the tail's leakage in power-down, 2 mV at 15 uA
 xvotsw vo_src EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * load diode
@@ -209,15 +170,9 @@ xvopc vo_c vo_b VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 * mirror diode, long against dibl, wide for headroom in pre
 xvonc vo_c vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * four copies of the load diode, 30 uA
-xvoup0 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvoup1 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvoup2 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvoup3 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvoup0 VCMO vo_a VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * four copies of the mirror diode
-xvodn0 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvodn1 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvodn2 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvodn3 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvodn0 VCMO vo_c VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * output devices off in power-down
 xvooffa vo_a EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvooffb vo_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -235,39 +190,8 @@ xcmocap VCMO VSS cap_cmim w=36.5u l=36.5u
 * thirty-two units' worth of current, set by wtrim, four fingers
 xtrs trim_bias pbias VDDA VDDA sg13_lv_pmos w={4*wtrim} l=2u ng=4 as={wtrim*0.85u} ad={wtrim*0.68u} ps={5*wtrim+1.7u} pd={4*wtrim+1.36u}
 * Thirty-two diode units settle the line within pre. With eight it took over 300 ns at ss.
-* unit copies
-xtrd0 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd1 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd2 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd3 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd4 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd5 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd6 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd7 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd8 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd9 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd10 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd11 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd12 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd13 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd14 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd15 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd16 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd17 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd18 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd19 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd20 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd21 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd22 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd23 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd24 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd25 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd26 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd27 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd28 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd29 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd30 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xtrd31 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* 32 unit copies, m=32
+xtrd0 trim_bias trim_bias VSS VSS sg13_lv_nmos w=0.2u l=10u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u m=32
 * units off in power-down
 xtroff trim_bias en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -58,7 +58,9 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   trim line that was still settling during the search (see below).
 - **The trim code differed between the two wakes at tt** (15, then 16 after a one-clock EN drop), while ff
   (15, 15) and ss (16, 16) repeat (wake, extracted core). The wake bench now prints the trim code of each wake.
-  The cause is not found; the first codes of both wakes are within 1 LSB.
+  The likely cause is the latch's memory (see the trim section). A clear of the latch state between
+  decisions made both wakes end on 16 at tt and at ss and on 15 at ff (wake, extracted core, copies of the
+  deck), but it was not kept.
 - **The power-down current rose from 0.71 to 0.90 uA at ff** when the VCMO and VCMI buffers got static tails of
   three fingers and the bias rail became one VBN copy, because each of those was a single off NMOS from a node
   at VDDA. Each now has a series switch gated by EN, and trim_bias alone leaks 120 nA against 106 nA before
@@ -71,6 +73,21 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   set it. One trim sample at tt with
   it moved the offset before trim from 4.10 to 3.54 mV and after trim from 0.25 to 0.03 mV (trim, tt, sample
   36, extracted core), more than the trim bench should shift, so the trim and dc decks run without it.
+- **xtrtol 7 was tried again on the trim and dc decks, and rejected.** On the trim deck at chgtol 1e-14 it
+  kept all 40 codes at tt with 40 % less CPU, but at ff 2 of 40 runs stopped with "timestep too small" and
+  sample 14 ended on 15 with 1.16 mV left where xtrtol 1 gives 16 and 0.05 mV (trim, tt and ff, 40 samples,
+  extracted core, copies of the deck). On the dc deck it cut the time points from 49000 to 33000 but read the
+  switch stress 40 mV lower at every corner, since fewer points fall on the track-start kick, and moved the
+  code error at tt and ss from 0 to 1 LSB (dc, three corners, extracted core).
+- **Parallel copies cost a device evaluation each.** trim_bias held 204 devices, a third of the converter's,
+  most of them identical copies side by side (32 trim line diodes, eight series pairs, five bias stacks, the
+  buffers' tails and output devices). They are now written once with m=N, which leaves 123. The kit scales the
+  threshold and mobility mismatch with m but draws the width and length mismatch once for all N, so m is kept
+  off the 31 trim bit units, whose mismatch sets the trim steps. The load time of an iteration fell from 1.89
+  to 1.07 ms in a trim run (tt, sample 31, eight runs at once). The mismatch draws inside trim_bias follow
+  its device list, so they changed with it, and the offsets before trim moved by up to 0.5 mV in a few samples:
+  worst trimmed offset 0.60 mV at tt and 0.67 mV at ff against 0.57 and 0.94 mV before (trim, 40 samples,
+  extracted core, copies of the deck).
 - **Icarus 13 reads `$isunknown` of a concatenation as 1.** The controller bench reduces with XOR instead.
 - **ngspice's `linearize` takes vectors, not a step.** The grid is the transient's own step.
 
@@ -221,8 +238,27 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   three (copies of the deck with the controller changed). With chgtol 1e-14 the same samples read differently
   (sample 19 at code 15: -0.28 mV at 1e-13, -0.56 mV at 1e-14; sample 18 now keeps 16), so part of the
   disagreement was the solver's, but sample 37 still ends on 14 with +0.94 mV where 13 was nearer (trim, ff,
-  chgtol 1e-14, extracted core). The cause is not found. It sets the worst trimmed offset, and it is the
-  likely cause of the code that changes between wakes at tt (trim_repeat).
+  chgtol 1e-14, extracted core). The latch's memory in the next entry is the likely cause.
+- **The latch leans towards its previous decision.** With the trim at 15, pairs of decisions (a 3 mV
+  decision of either sign, then a test level on a 0.06 mV grid) put the input threshold at +0.484 mV after a 1
+  and +0.785 mV after a 0, a band of 0.30 mV or a third of a step (trim deck with the bench DAC replaced
+  after the hold, tt, sample 25, extracted core). With the top plates held at their levels through the
+  conversions the band was 0.335 mV, so kickback on the floating plates is not the cause. The preamp
+  output before the strobe was the same after a 1 and after a 0 to 1 uV, so the memory sits in the latch
+  cell and not in the preamp, the CMFB capacitors or the plates, and 30 fF more on Q and QB left the band
+  unchanged. Inside the band every vote repeats the one before, so the three votes of a trial were always
+  unanimous, and a trial in the band returns the previous trial's result (or the state the latch woke
+  in), while a conversion settles anywhere in it. The device path inside the latch was not probed.
+- **A clear of the latch state between decisions was tried and not kept.** Nine devices in the comparator
+  wrapper pulled Q low in the first half of the clock between two decisions (PHI high, STRB and EQ low), half
+  a clock after the controller reads Q. At tt it removed the band (below the 0.06 mV grid), and on the same
+  dice tt sample 25 ended on 16 with +0.08 mV instead of 15 with -0.56 mV, and ff sample 37 with 0.49 mV
+  instead of 0.94 mV (trim deck copies, extracted core). Over 40 samples the worst trimmed offset was
+  0.486 mV at tt with 38 runs within half their own step, and 0.80 mV at ff with 37. At ss, though, 2 of 40
+  runs stopped with "timestep too small" (samples 6 and 23, at 0.85 and 1.24 us) and 7 of the other 38 ended
+  one code off, against 3 of 40 without it (trim, three corners, 40 samples, extracted core, in a CI run that
+  was stopped once the ss runs had failed). The clear at ss starts about 1 ns after CLK from a slow-falling
+  inverted PHI, and its timing there was not examined.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
