@@ -145,9 +145,10 @@ the first whole converter added E1, E2 and D1 to D5.
      - serious
      - The tt sine is 1584 clocks at about 1.8 CPU-s a clock, 47 min, so a run cap of 35 min and a CI of 45 min
        on 8 cores cannot close, and the fault reruns are not counted.
-     - xtrtol is set bench by bench on figures (doc/design_notes.md). The tt deck needs chgtol 1e-14 to
-       finish and takes 42.4 min with xtrtol 7 in a single run and 61.0 min in CI, so the run and CI aims
-       are not met (``ci_cpu_time`` in signoff/pending).
+     - xtrtol is set bench by bench on figures (doc/design_notes.md), and it was rejected on the trim and
+       dc decks. The parallel bias copies in trim_bias are written with m=N (204 to 123 devices). The tt
+       deck needs chgtol 1e-14 to finish and takes 49.0 min in CI, and all benches 386.7 CPU-min, so the
+       run and CI aims are not met (``ci_cpu_time`` in signoff/pending).
      - The CPU table that ``.ci/run`` prints.
    * - D5
      - serious

@@ -63,16 +63,17 @@ failures met while building it are kept in doc/design_review.rst and doc/design_
 
 The comparator core (preamp and latch) is simulated from its capacitance-only extraction (E); the rest of the
 converter is the schematic with junction areas and estimated wire loads. Every figure below comes from the CI
-sign-off of the commit "README and design notes: CPU paragraph and wake entry wording" (`.ci/run` on a clean
-clone), after which only text has changed. It ended in SIGNOFF PASS for the comparator core and SIGNOFF OPEN
-for the converter, with every open item on signoff/pending. The corners are tt at 1.20 V and 27 C, ss at 1.08
+sign-off of the commit "trim_bias: parallel bias copies written once with m=N; design notes on the latch's
+memory, the clear tried for it, and xtrtol on the trim and dc decks" (`.ci/run` on a clean clone), after which
+only text has changed. It ended in SIGNOFF PASS for the comparator core and SIGNOFF OPEN for the converter,
+with every open item on signoff/pending. The corners are tt at 1.20 V and 27 C, ss at 1.08
 V and -40 C, and ff at 1.32 V and 105 C.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | wake: EN to the first valid code, both wakes, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
-| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.573 | 0.563 | 0.943 | trim, E |
-| offset before trim, worst of 40 samples, mV | none | 5.25 | 4.93 | 6.41 | trim, E |
+| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.604 | 0.355 | 0.674 | trim, E |
+| offset before trim, worst of 40 samples, mV | none | 5.15 | 5.08 | 5.80 | trim, E |
 | offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E |
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
 | DC code error over the level set, LSB | at most 2 | 0 | 0 | 1 | dc, E |
@@ -133,10 +134,10 @@ runs both sign-off configurations.
 
 ## CPU time of the benches
 
-ngspice's own time of the runs in that CI sign-off, one thread a run and eight runs at once: trim 289.2 min
-for 121 runs (the deck runs at chgtol 1e-14), dc 71.1 min for three corners, tt 61.0 min (chgtol 1e-14), wake
-22.2 min for three corners (chgtol 1e-14), power 7.5 min, startup 5.8 min for three corners, pd 1.7 min, and
-the 43 cmloop runs under a minute, 458.4 min in all. The whole CI took 101 min on 8 cores, the tt sine alone
-running for its last 35 min. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at,
+ngspice's own time of the runs in that CI sign-off, one thread a run and eight runs at once: trim 235.1 min
+for 121 runs (the deck runs at chgtol 1e-14), dc 62.8 min for three corners, tt 49.0 min (chgtol 1e-14), wake
+23.7 min for three corners (chgtol 1e-14), power 7.9 min, startup 6.3 min for three corners, pd 1.8 min, and
+the 43 cmloop runs under a minute, 386.7 min in all. The whole CI took 82 min on 8 cores, the tt sine running
+alone for its last 30 min or so. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at,
 mostly in the trim bench, and the item is on the pending list. `.ci/run` prints this table once `make test`
 has passed.

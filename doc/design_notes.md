@@ -86,8 +86,8 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   off the 31 trim bit units, whose mismatch sets the trim steps. The load time of an iteration fell from 1.89
   to 1.07 ms in a trim run (tt, sample 31, eight runs at once). The mismatch draws inside trim_bias follow
   its device list, so they changed with it, and the offsets before trim moved by up to 0.5 mV in a few samples:
-  worst trimmed offset 0.60 mV at tt and 0.67 mV at ff against 0.57 and 0.94 mV before (trim, 40 samples,
-  extracted core, copies of the deck).
+  worst trimmed offset 0.60, 0.35 and 0.67 mV at tt, ss and ff against 0.57, 0.56 and 0.94 mV before
+  (trim, 40 samples, extracted core, CI).
 - **Icarus 13 reads `$isunknown` of a concatenation as 1.** The controller bench reduces with XOR instead.
 - **ngspice's `linearize` takes vectors, not a step.** The grid is the transient's own step.
 
@@ -254,11 +254,12 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   a clock after the controller reads Q. At tt it removed the band (below the 0.06 mV grid), and on the same
   dice tt sample 25 ended on 16 with +0.08 mV instead of 15 with -0.56 mV, and ff sample 37 with 0.49 mV
   instead of 0.94 mV (trim deck copies, extracted core). Over 40 samples the worst trimmed offset was
-  0.486 mV at tt with 38 runs within half their own step, and 0.80 mV at ff with 37. At ss, though, 2 of 40
-  runs stopped with "timestep too small" (samples 6 and 23, at 0.85 and 1.24 us) and 7 of the other 38 ended
-  one code off, against 3 of 40 without it (trim, three corners, 40 samples, extracted core, in a CI run that
-  was stopped once the ss runs had failed). The clear at ss starts about 1 ns after CLK from a slow-falling
-  inverted PHI, and its timing there was not examined.
+  0.486 mV at tt with 38 runs within half their own step, and 0.80 mV at ff with 37, against 34 and 35 of
+  40 without it. At ss, though, 2 of 40 runs stopped with "timestep too small" (samples 6 and 23, at 0.85
+  and 1.24 us) and 7 of the other 38 ended one code off, against none of 40 without it (trim, three
+  corners, 40 samples, extracted core; with the clear in a CI run that was stopped once the ss runs had
+  failed, without it in the CI of the m=N netlist). The clear at ss starts about 1 ns after CLK from a
+  slow-falling inverted PHI, and its timing there was not examined.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
