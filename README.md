@@ -88,7 +88,7 @@ V and -40 C, and ff at 1.32 V and 105 C.
 
 The power row (at most 400 uW) also needs the controller's routed power, which the flow will give. The
 short benches were also run once outside CI at the crossings of the ranges, and the dc bench with the input
-common mode at 0.4 and 0.6 V (doc/design_notes.md).
+common mode at 0.4 and 0.6 V, on the netlist before trim_bias was written with m=N (doc/design_notes.md).
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
@@ -138,6 +138,6 @@ ngspice's own time of the runs in that CI sign-off, one thread a run and eight r
 for 121 runs (the deck runs at chgtol 1e-14), dc 62.8 min for three corners, tt 49.0 min (chgtol 1e-14), wake
 23.7 min for three corners (chgtol 1e-14), power 7.9 min, startup 6.3 min for three corners, pd 1.8 min, and
 the 43 cmloop runs under a minute, 386.7 min in all. The whole CI took 82 min on 8 cores, the tt sine running
-alone for its last 30 min or so. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at,
+alone for about its last 30 min. The total is over the 160 CPU-min, the 35 min a run and the 45 min aimed at,
 mostly in the trim bench, and the item is on the pending list. `.ci/run` prints this table once `make test`
 has passed.
