@@ -102,7 +102,7 @@ port is labelled on Metal2 or Metal3 at the cell edge.
 
 ![preamp layout](doc/layout_preamp.png)
 
-The latch (doc/layout_latch.png) is 15.7 x 11.7 um, the preamp 70.5 x 48.7 um. Both have no error in the
+The latch (doc/layout_latch.png) is 18.5 x 11.7 um, the preamp 70.5 x 48.7 um. Both have no error in the
 kit's KLayout deck and match their schematics in LVS. The capacitance-only extraction is what wake, trim,
 cmloop and every whole-converter bench simulate. layout/rules.py measures LU.b and the wide-metal spacings on
 the GDS as well (`make rules`).
@@ -131,6 +131,11 @@ controller bench in Icarus), `make cdac` (rewrites spice/cdac.spice), `make layo
 `sndr`, `sta` and `datasheet` exit with an error that names the missing part. `.ci/run` installs the Python
 packages (numpy, scipy, pytest and the klayout module), builds the controller and runs `make test`, which
 runs both sign-off configurations.
+
+The device-voltage scan holds Vgs, Vgd and Vds of every MOS, and Vgb while the channel is off, to 1.32 V. An
+excursion is accepted as a switching edge only if it stays under 1.45 V and each time above 1.32 V lasts
+less than 1 ns. Anything else is a hit, and the hits still found are listed under device_stress in
+signoff/pending.
 
 ## CPU time of the benches
 

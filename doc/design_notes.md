@@ -58,9 +58,10 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   trim line that was still settling during the search (see below).
 - **The trim code differed between the two wakes at tt** (15, then 16 after a one-clock EN drop), while ff
   (15, 15) and ss (16, 16) repeat (wake, extracted core). The wake bench now prints the trim code of each wake.
-  The likely cause is the latch's memory (see the trim section). A clear of the latch state between
-  decisions made both wakes end on 16 at tt and at ss and on 15 at ff (wake, extracted core, copies of the
-  deck), but it was not kept.
+  The cause was the latch's memory (see the trim section). A clear of the latch state between decisions
+  made both wakes end on 16 at tt and at ss and on 15 at ff (wake, extracted core, copies of the deck), but
+  it was not kept. With inverters ahead of a NOR SR latch both wakes end on 15 at tt, 16 at ss and 15 at ff,
+  in 1.422 us at every corner (wake, extracted core, working copy with the old bootstrap and CDAC drivers).
 - **The power-down current rose from 0.71 to 0.90 uA at ff** when the VCMO and VCMI buffers got static tails of
   three fingers and the bias rail became one VBN copy, because each of those was a single off NMOS from a node
   at VDDA. Each now has a series switch gated by EN, and trim_bias alone leaks 120 nA against 106 nA before
@@ -103,6 +104,27 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 - **The bootstrap pull-down cascode node floated** and left VIN + Vth across the cascode. An NMOS gated by VG
   now holds that node near VDDA. A first try with a PMOS gated by TRACKB pre-charged VG to 0.5 V while the
   drivers were still on.
+- **The NAND3 and NOR3 stack nodes of the bit drivers floated to -0.31 V and 1.60 V at track start**, which
+  put up to 1.626 V across the top device for about 40 ns per wake (devscan, wake, ff). The stack was D,
+  enable, pgate_n from the output down, so when enable fell the node below D was isolated and took the
+  channel charge. The order is now enable, pgate_n, D, and the NOR3 the mirror image. At track start the node
+  under enable has been held near VDDA - Vth through it and falls to about 0.5 V. With enable at the output of
+  every stack, ten NAND outputs kicked the enable line to 1.39 V, so the enable PMOS pair is 4 um, enableb_n
+  2 um, and track_late carries a 1/0.5 um MOS capacitor to each rail. The delay inverter's NMOS is 0.7 um long
+  instead of 1 um. The stack rows fell out of the scan (worst 1.384 V on the drivers' logic afterwards), the
+  wake stayed at 1.422 us and the dc bench read 1 LSB, 0.977 mV and 1.467 V at ff, and 0 LSB, 0.244 mV and
+  1.234 V at ss, as before (working copies, schematic CDAC, extracted core).
+- **Bootstrap nodes left the rails at every edge.** late went to -0.22 V and 1.51 V because the 0.15/2 um
+  pull-up had its gate on trackb and dumped channel charge into it, gate was lifted to 1.37 V by the TRACK
+  edge while floating through the delay, and the NMOS stack holder gated by VG saw VG on its oxide whenever
+  VIN was low. xgatekick reached 1.59 V gate to drain in all three bootstraps, xcascode 1.58 V and the stack
+  holder 1.54 V gate to bulk for 14 ns (devscan, wake, ff). The slow pull-up now has its gate on VSS and
+  feeds late through a minimum switch with a keeper, a NAND of late and TRACK followed by an inverter (kick)
+  drives the gate's pull-up and kick devices, so gate is held at VDDA through the delay, and the stack node is
+  held by a weak PMOS from VDDA and pulled down to base rather than VSS, so it never falls below VG. The worst
+  bootstrap peak fell to 1.422 V. The tracking switch stress rose by 12 mV, to 1.481 V at ff and 1.245 V at ss, with no
+  code error at either (dc, working copy with the new latch and CDAC drivers, extracted core), turn-on at ss is about 0.2 ns later, and turn-off at ss with VIN at 1.0 V takes 0.62 ns
+  against 0.28 ns (a separate bootstrap bench with a 24 um switch load).
 - **The switch stress was read on a 1 ns grid**, which the track-start kick outlasts by little, so
   `switch_stress_v` could read low. The decks now take the maximum over the simulator's own time points.
 - **The track-start kick reached 1.50 V gate-to-drain on 2 um top switches at ff.** 4 um switches bring it to
@@ -248,7 +270,22 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   cell and not in the preamp, the CMFB capacitors or the plates, and 30 fF more on Q and QB left the band
   unchanged. Inside the band every vote repeats the one before, so the three votes of a trial were always
   unanimous, and a trial in the band returns the previous trial's result (or the state the latch woke
-  in), while a conversion settles anywhere in it. The device path inside the latch was not probed.
+  in), while a conversion settles anywhere in it.
+- **The memory went through the NAND SR latch on the StrongARM outputs.** With QB high the lower NMOS of Q's
+  NAND is on, so outp saw a gate over a channel at 0 V, while the other NAND's stack node floated near
+  VDDA - Vth, so outp and outn carried different gate capacitance in the two stored states. The extraction
+  also showed Q coupled 1.77 fF to outn and 0.80 fF to outp. Each StrongARM output now drives a minimum
+  inverter, and the inverters drive a NOR SR latch. outp and outn are reset high before every decision, so
+  the inverters start each decision in the same state whatever Q holds. On the same die the band fell from
+  0.30 mV to 0.04 mV, two steps of a 0.02 mV grid and of the other sign (thresholds +0.211 mV after a 1 and
+  +0.171 mV after a 0; tt, sample 25, extracted latch in the deck of the earlier pairs). Over 40 samples at
+  tt the worst trimmed offset was 0.469 mV against 0.604 mV, and the four runs past half a step were at
+  0.45 to 0.47 mV, just past it, where the old ones reached 0.60 mV (trim, tt, extracted core, working copy
+  with the old bootstrap). With the new bootstrap and CDAC drivers as well, the worst was 0.453 mV at ss and
+  0.740 mV at ff, and 3 and 2 of 40 runs ended past half their own step by at most 0.11 mV (trim, 40
+  samples, working copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch,
+  against 2.56 to 4.16 ns before, well inside the 10.4 ns half clock (wake deck copy to 1.9 us). The latch
+  cell grew from 15.7 x 11.7 um to 18.5 x 11.7 um.
 - **A clear of the latch state between decisions was tried and not kept.** Nine devices in the comparator
   wrapper pulled Q low in the first half of the clock between two decisions (PHI high, STRB and EQ low), half
   a clock after the controller reads Q. At tt it removed the band (below the 0.06 mV grid), and on the same
