@@ -115,10 +115,10 @@ the first whole converter added E1, E2 and D1 to D5.
      - At the first wake at ff the Cc bottom plates reach 2.07 V and their NMOS switches see 2.0 V. CDAC
        driver stack nodes float to -0.31 V and 1.60 V, and bottom_n9 goes to -0.235 V at a re-wake.
      - A PMOS on each Cc bottom plate ties it to VBP during the pre-charge. The driver NAND3 and NOR3 stacks
-       have enable at the output, so no stack node is isolated when it falls, and the bootstraps hold their
-       late, gate and stack nodes within the rails (worst bootstrap device 1.59 V to 1.43 V). bottom_n9 at
-       the re-wake, the Cc plates at the re-wake and the other rows the scan still flags are on the pending
-       list with their causes.
+       have enable at the output, so no stack node is isolated when it falls. A bootstrap that held its nodes
+       within the rails slowed the sampling edge and cost the first code after a re-wake at ss, so it was
+       not kept. The bootstraps, bottom_n9 and the Cc plates at the re-wake and the other rows the scan
+       still flags are on the pending list with their causes.
      - ``make scan``: pyrwake/devscan.py reads every node of the wake bench at ff and prints each MOS's
        largest Vgs, Vgd, Vds and, with the channel off, Vgb, with tests in tests/test_devscan.py.
    * - D1

@@ -114,17 +114,19 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   instead of 1 um. The stack rows fell out of the scan (worst 1.384 V on the drivers' logic afterwards), the
   wake stayed at 1.422 us and the dc bench read 1 LSB, 0.977 mV and 1.467 V at ff, and 0 LSB, 0.244 mV and
   1.234 V at ss, as before (working copies, schematic CDAC, extracted core).
-- **Bootstrap nodes left the rails at every edge.** late went to -0.22 V and 1.51 V because the 0.15/2 um
-  pull-up had its gate on trackb and dumped channel charge into it, gate was lifted to 1.37 V by the TRACK
-  edge while floating through the delay, and the NMOS stack holder gated by VG saw VG on its oxide whenever
-  VIN was low. xgatekick reached 1.59 V gate to drain in all three bootstraps, xcascode 1.58 V and the stack
-  holder 1.54 V gate to bulk for 14 ns (devscan, wake, ff). The slow pull-up now has its gate on VSS and
-  feeds late through a minimum switch with a keeper, a NAND of late and TRACK followed by an inverter (kick)
-  drives the gate's pull-up and kick devices, so gate is held at VDDA through the delay, and the stack node is
-  held by a weak PMOS from VDDA and pulled down to base rather than VSS, so it never falls below VG. The worst
-  bootstrap peak fell to 1.422 V. The tracking switch stress rose by 12 mV, to 1.481 V at ff and 1.245 V at ss, with no
-  code error at either (dc, working copy with the new latch and CDAC drivers, extracted core), turn-on at ss is about 0.2 ns later, and turn-off at ss with VIN at 1.0 V takes 0.62 ns
-  against 0.28 ns (a separate bootstrap bench with a 24 um switch load).
+- **A bootstrap that kept its nodes within the rails cost the first code after a re-wake at ss, and was
+  not kept.** late went to -0.22 V and 1.51 V because the 0.15/2 um pull-up had its gate on trackb and
+  dumped channel charge into it, gate was lifted to 1.37 V by the TRACK edge while it floated through the
+  delay, and the NMOS stack holder gated by VG saw VG on its oxide whenever VIN was low. xgatekick reaches
+  1.59 V gate to drain in all three bootstraps, xcascode 1.58 V and the stack holder 1.54 V gate to bulk for
+  14 ns (devscan, wake, ff). A version with the slow pull-up gated from VSS through a switch and keeper, gate
+  held at VDDA by a NAND of late and TRACK through the delay, and the stack node held by a weak PMOS and
+  pulled down to base brought the worst bootstrap device to 1.422 V and kept the wake at 1.422 us at ff and
+  tt. It turned off more slowly, though (0.62 against 0.28 ns at ss with VIN at 1.0 V, in a separate
+  bootstrap bench), and at ss the first code after the re-wake read 252 for an input of 255, so the first
+  valid code came at 1.922 us against the 1.5 us of wake_stretch (wake, ss, working copy with the new latch
+  and CDAC drivers, extracted core). The CDAC drivers and latch alone give 252 for 254 there. The tracking
+  switch stress also rose by 12 mV. The bootstrap is unchanged and its devices stay on the pending list.
 - **The switch stress was read on a 1 ns grid**, which the track-start kick outlasts by little, so
   `switch_stress_v` could read low. The decks now take the maximum over the simulator's own time points.
 - **The track-start kick reached 1.50 V gate-to-drain on 2 um top switches at ff.** 4 um switches bring it to
@@ -281,9 +283,9 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   +0.171 mV after a 0; tt, sample 25, extracted latch in the deck of the earlier pairs). Over 40 samples at
   tt the worst trimmed offset was 0.469 mV against 0.604 mV, and the four runs past half a step were at
   0.45 to 0.47 mV, just past it, where the old ones reached 0.60 mV (trim, tt, extracted core, working copy
-  with the old bootstrap). With the new bootstrap and CDAC drivers as well, the worst was 0.453 mV at ss and
-  0.740 mV at ff, and 3 and 2 of 40 runs ended past half their own step by at most 0.11 mV (trim, 40
-  samples, working copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch,
+  with the old bootstrap). With the bootstrap change that was not kept (CDAC entries), the worst was
+  0.453 mV at ss and 0.740 mV at ff, and 3 and 2 of 40 runs ended past half their own step by at most
+  0.11 mV (trim, 40 samples, working copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch,
   against 2.56 to 4.16 ns before, well inside the 10.4 ns half clock (wake deck copy to 1.9 us). The latch
   cell grew from 15.7 x 11.7 um to 18.5 x 11.7 um.
 - **A clear of the latch state between decisions was tried and not kept.** Nine devices in the comparator
