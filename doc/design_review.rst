@@ -105,20 +105,19 @@ the first whole converter added E1, E2 and D1 to D5.
      - The trim line took over 300 ns to settle at ss, so the search ran on a rising unit current. It now
        carries 32 diode units at four times the current from a rail of five stacks. The dc bench ends with
        eight levels a quarter of an LSB apart across mid-scale and prints the converter's offset beside
-       dc_error. The latch leaned towards its previous decision by 0.3 mV at tt, through the NAND SR latch
-       that loaded the StrongARM outputs differently in its two states, so the search and the conversions
-       saw different thresholds. Each StrongARM output now drives an inverter ahead of a NOR SR latch, which
-       leaves 0.04 mV, and both wakes end on the same trim code at every corner.
+       dc_error. The latch leans towards its previous decision by 0.3 mV at tt, so the search and the
+       conversions see different thresholds. A clear of Q between decisions made both wakes end on the same
+       code at every corner but stopped 2 of 40 trim runs at ss, and was not kept. The memory goes through
+       the NAND SR latch, and inverters ahead of a NOR SR latch remove it (0.04 mV left), but that build
+       also stopped two ss trim runs in CI and is not in it. The code that changes between wakes at tt is
+       on the pending list.
      - ``dc`` prints ``converter_offset_mv`` at every corner; ``wake`` prints the trim code of each wake.
    * - E2
      - serious
      - At the first wake at ff the Cc bottom plates reach 2.07 V and their NMOS switches see 2.0 V. CDAC
        driver stack nodes float to -0.31 V and 1.60 V, and bottom_n9 goes to -0.235 V at a re-wake.
-     - A PMOS on each Cc bottom plate ties it to VBP during the pre-charge. The driver NAND3 and NOR3 stacks
-       have enable at the output, so no stack node is isolated when it falls. A bootstrap that held its nodes
-       within the rails slowed the sampling edge and cost the first code after a re-wake at ss, so it was
-       not kept. The bootstraps, bottom_n9 and the Cc plates at the re-wake and the other rows the scan
-       still flags are on the pending list with their causes.
+     - A PMOS on each Cc bottom plate ties it to VBP during the pre-charge. The CDAC stack nodes and
+       bottom_n9 are on the pending list with the other devices the scan still flags.
      - ``make scan``: pyrwake/devscan.py reads every node of the wake bench at ff and prints each MOS's
        largest Vgs, Vgd, Vds and, with the channel off, Vgb, with tests in tests/test_devscan.py.
    * - D1
@@ -159,10 +158,6 @@ the first whole converter added E1, E2 and D1 to D5.
        reaches 1.6 mV against the 1.5 mV limit.
      - Not resized. The trim runs give a step of about 1.18 mV at ff, 0.87 at tt and 0.65 at ss (offset
        before trim over codes found at least 3 steps from 16), so the bound at ff is about 0.94 mV and the
-       range at ss is +-10 mV against 4.9 mV before trim. The units stay 0.2 x 10 um, because units of four
-       times the gate area at the same current would slow the trim line, which must settle within PRE,
-       about four times (an estimate, not simulated). The runs
-       that ended one code off by up to 0.3 mV came from the latch's memory (E1), which is mended. A few runs
-       still end up to 0.11 mV past half their own step, and at ff a 16 to 15 step of 1.47 mV against about
-       1.18 mV is the carry's DNL that the bound allows for.
+       range at ss is +-10 mV against 4.9 mV before trim. The units stay 0.2 x 10 um. Runs that end one
+       code off come from the latch's memory (E1), which is on the pending list with the clear that was tried.
      - ``trim`` (``offset_trimmed``) on the extracted comparator core.

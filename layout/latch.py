@@ -1,12 +1,12 @@
-from kit import FLAT, UPRIGHT, Drawing, Gate, Mos
+from kit import FLAT, Drawing, Gate, Mos
 
 # rows: active bottoms of the nmos rows and the pmos row
 N1, N2, P = 0.9, 3.5, 8.3
-NMOS_RING = (-8.0, 0.0, 8.0, 4.7)
-PMOS_RING = (-8.0, 7.5, 8.0, 9.4)
+NMOS_RING = (-6.6, 0.0, 6.6, 4.7)
+PMOS_RING = (-6.6, 7.5, 6.6, 9.4)
 BOTTOM, TOP = -1.03, 10.64
 # second-metal tracks through the rows, fourth-metal tracks over the rings
-TAIL, MID, OUT, SR_LOW, SR_HIGH, LINK = 1.4, 3.2, 3.75, 1.15, 8.55, 3.0
+TAIL, MID, OUT, SR_LOW, SR_HIGH = 1.4, 3.2, 3.75, 1.15, 8.55
 CROSS = {"outp": 5.0, "outn": 5.6, "Q": 6.2, "QB": 6.8}
 
 DEVICES = [
@@ -22,27 +22,22 @@ DEVICES = [
     ("xrop", "pmos", 0.5, 0.13, 1, -0.795, P),
     ("xron", "pmos", 0.5, 0.13, 1, 0.795, P),
     ("xrdn", "pmos", 0.5, 0.13, 1, 1.305, P),
-    ("xq4", "nmos", 0.5, 0.13, 1, -4.6, N1),
-    ("xq3", "nmos", 0.5, 0.13, 1, -5.8, N1),
-    ("xvnn", "nmos", 0.5, 0.13, 1, -7.2, N1),
-    ("xqb4", "nmos", 0.5, 0.13, 1, 4.6, N1),
-    ("xqb3", "nmos", 0.5, 0.13, 1, 5.8, N1),
-    ("xvnp", "nmos", 0.5, 0.13, 1, 7.2, N1),
-    ("xq2", "pmos", 0.5, 0.13, 1, -4.6, P),
-    ("xq1", "pmos", 0.5, 0.13, 1, -5.8, P),
-    ("xvpn", "pmos", 0.5, 0.13, 1, -7.2, P),
-    ("xqb2", "pmos", 0.5, 0.13, 1, 4.6, P),
-    ("xqb1", "pmos", 0.5, 0.13, 1, 5.8, P),
-    ("xvpp", "pmos", 0.5, 0.13, 1, 7.2, P),
+    ("xq3", "nmos", 0.5, 0.13, 1, -4.6, N1),
+    ("xq4", "nmos", 0.5, 0.13, 1, -5.8, N1),
+    ("xqb3", "nmos", 0.5, 0.13, 1, 4.6, N1),
+    ("xqb4", "nmos", 0.5, 0.13, 1, 5.8, N1),
+    ("xq1", "pmos", 0.5, 0.13, 1, -4.6, P),
+    ("xq2", "pmos", 0.5, 0.13, 1, -5.8, P),
+    ("xqb1", "pmos", 0.5, 0.13, 1, 4.6, P),
+    ("xqb2", "pmos", 0.5, 0.13, 1, 5.8, P),
 ]
 
-# each half: the input pair device, cross-coupled pair, resets, the inverter on the other output, the nor gate
-# that it drives, and the nets
+# each half: the input pair device, cross-coupled pair, resets, sr latch, and its nets
 HALVES = [
-    (-1, dict(inp="xinp", cn="xcnp", cp="xcpp", rd="xrdp", ro="xrop", n_inv="xvnn", p_inv="xvpn", n_set="xq3", p_set="xq1",
-              n_hold="xq4", p_hold="xq2", port="INP", out="outp", other="outn", q="Q", q_other="QB")),
-    (1, dict(inp="xinn", cn="xcnn", cp="xcpn", rd="xrdn", ro="xron", n_inv="xvnp", p_inv="xvpp", n_set="xqb3", p_set="xqb1",
-             n_hold="xqb4", p_hold="xqb2", port="INN", out="outn", other="outp", q="QB", q_other="Q")),
+    (-1, dict(inp="xinp", cn="xcnp", cp="xcpp", rd="xrdp", ro="xrop", n_out="xq3", n_other="xq4", p_out="xq1", p_other="xq2",
+              port="INP", out="outp", other="outn", q="Q", q_other="QB")),
+    (1, dict(inp="xinn", cn="xcnn", cp="xcpn", rd="xrdn", ro="xron", n_out="xqb3", n_other="xqb4", p_out="xqb1", p_other="xqb2",
+             port="INN", out="outn", other="outp", q="QB", q_other="Q")),
 ]
 
 
@@ -53,8 +48,8 @@ def draw():
     # guard rings and wells
     d.ring("ptap1", *NMOS_RING)
     outer = d.ring("ntap1", *PMOS_RING)
-    d.implant([m["xq1"], m["xq2"], m["xvpn"]])
-    d.implant([m["xqb1"], m["xqb2"], m["xvpp"]])
+    d.implant([m["xq1"], m["xq2"]])
+    d.implant([m["xqb1"], m["xqb2"]])
     d.box("NWell", outer.left - 0.24, outer.bottom - 0.24, outer.right + 0.24, outer.top + 0.24)
     vss_rail, vdd_rail = NMOS_RING[1] - 1.0, PMOS_RING[3] + 1.0
 
@@ -103,56 +98,42 @@ def draw():
         high = Gate(d, [m[h["cp"]]], "bottom", reach=[X(3.2)]).via(X(3.2), "Metal3")
         d.wire("Metal3", [(X(3.2), low.y), (X(3.2), high.y)], 0.2)
 
-        # nor latch: gates, the stored state nearest the output
-        for x, n_name, p_name in ((4.6, "n_hold", "p_hold"), (5.8, "n_set", "p_set")):
+        # sr latch: gates
+        for x, n_name, p_name in ((4.6, "n_out", "p_out"), (5.8, "n_other", "p_other")):
             low = Gate(d, [m[h[n_name]]], "top").via(X(x), "Metal3")
             high = Gate(d, [m[h[p_name]]], "bottom").via(X(x), "Metal3")
             d.wire("Metal3", [(X(x), low.y), (X(x), high.y)], 0.2)
 
-        # nor latch: parallel nmos and the pmos stack node
+        # sr latch: stack node, rails and output
+        d.wire("Metal1", [(X(5.545), SR_LOW), (X(4.855), SR_LOW)], 0.16)
+        tie(d, X(6.055), N1, NMOS_RING[1] - 0.1)
         for x in (4.855, 6.055):
-            tie(d, X(x), N1, NMOS_RING[1] - 0.1)
-        tie(d, X(6.055), P + 0.5, PMOS_RING[3] + 0.1)
-        d.wire("Metal1", [(X(5.545), SR_HIGH), (X(4.855), SR_HIGH)], 0.16)
-
-        # nor latch: output
+            tie(d, X(x), P + 0.5, PMOS_RING[3] + 0.1)
+        d.via(X(4.345), SR_LOW, "Metal1", "Metal2", above=FLAT)
+        d.wire("Metal2", [(X(4.345), SR_LOW), (X(3.9), SR_LOW)], 0.2)
         for x in (4.345, 5.545):
-            d.via(X(x), SR_LOW, "Metal1", "Metal2", above=FLAT)
-        d.wire("Metal2", [(X(5.545), SR_LOW), (X(3.9), SR_LOW)], 0.2)
-        d.via(X(4.345), SR_HIGH, "Metal1", "Metal2", above=FLAT)
-        d.wire("Metal2", [(X(4.345), SR_HIGH), (X(3.9), SR_HIGH)], 0.2)
+            d.via(X(x), SR_HIGH, "Metal1", "Metal2", above=FLAT)
+        d.wire("Metal2", [(X(5.545), SR_HIGH), (X(3.9), SR_HIGH)], 0.2)
         for y in (SR_LOW, SR_HIGH):
             d.via(X(3.9), y, "Metal2", "Metal3", below=FLAT)
         d.wire("Metal3", [(X(3.9), SR_LOW), (X(3.9), TOP - 0.1)], 0.2)
         d.label("Metal3", (X(3.9) - 0.1, TOP - 0.4, X(3.9) + 0.1, TOP), h["q"])
 
-        # inverter on the other output: gate contact on the inner side, drains joined on the outer side
-        low = Gate(d, [m[h["n_inv"]]], "top", reach=[X(6.8)]).via(X(6.8), "Metal3")
-        high = Gate(d, [m[h["p_inv"]]], "bottom", reach=[X(6.8)]).via(X(6.8), "Metal3")
-        d.wire("Metal3", [(X(6.8), low.y), (X(6.8), high.y)], 0.2)
-        tie(d, X(6.945), N1, NMOS_RING[1] - 0.1)
-        tie(d, X(6.945), P + 0.5, PMOS_RING[3] + 0.1)
-        for y in (SR_LOW, SR_HIGH):
-            d.via(X(7.455), y, "Metal1", "Metal2", above=UPRIGHT)
-        d.wire("Metal2", [(X(7.455), SR_LOW), (X(7.455), SR_HIGH)], 0.2)
-        d.wire("Metal2", [(X(7.455), LINK), (X(5.8), LINK)], 0.2)
-        d.via(X(5.8), LINK, "Metal2", "Metal3", below=FLAT)
-
-        # crossings over the rings: own output to the far cross-coupled gates and inverter, own q to the far nor
+        # crossings over the rings: own output to the far gates, own q to the far sr gate
         y = CROSS[h["out"]]
-        d.wire("Metal4", [(X(2.6), y), (X(-6.8), y)], 0.2)
-        for x in (2.6, -3.2, -6.8):
+        d.wire("Metal4", [(X(4.6), y), (X(-3.2), y)], 0.2)
+        for x in (4.6, 2.6, -3.2):
             d.via(X(x), y, "Metal3", "Metal4")
         y = CROSS[h["q"]]
-        d.wire("Metal4", [(X(3.9), y), (X(-4.6), y)], 0.2)
-        for x in (3.9, -4.6):
+        d.wire("Metal4", [(X(3.9), y), (X(-5.8), y)], 0.2)
+        for x in (3.9, -5.8):
             d.via(X(x), y, "Metal3", "Metal4")
 
     # supply rails on second metal along the bottom and top edges
     for y0, y1, name in ((BOTTOM, NMOS_RING[1], "VSS"), (PMOS_RING[3], TOP, "VDDA")):
         d.label("Metal2", (outer.left - 0.24, y0, outer.right + 0.24, y1), name)
         rail = PMOS_RING[3] + 0.5 if name == "VDDA" else NMOS_RING[1] - 0.5
-        for x in [-8.5 + 1.0 * k for k in range(18)]:
+        for x in [-7.1 + 1.0 * k for k in range(15)]:
             d.via(x, rail, "Metal1", "Metal2", columns=2, rows=2)
     return d
 

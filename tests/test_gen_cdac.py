@@ -59,10 +59,3 @@ def test_missing_bit_fails(text):
     kept = [line for line in text.splitlines() if "bottom_n4 " not in line or "cap_cmim" not in line]
     with pytest.raises(ValueError):
         gen_cdac.check("\n".join(kept))
-
-
-def test_enable_gates_the_output_device(text):
-    lines = text.splitlines()
-    for i in range(10):
-        assert any(line.startswith(f"xnand{i}_n1 pgate_p{i} enable nand{i}_x ") for line in lines)
-        assert any(line.startswith(f"xnor{i}_p3 ngate_p{i} enable_b nor{i}_y ") for line in lines)

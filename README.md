@@ -102,7 +102,7 @@ port is labelled on Metal2 or Metal3 at the cell edge.
 
 ![preamp layout](doc/layout_preamp.png)
 
-The latch (doc/layout_latch.png) is 18.5 x 11.7 um, the preamp 70.5 x 48.7 um. Both have no error in the
+The latch (doc/layout_latch.png) is 15.7 x 11.7 um, the preamp 70.5 x 48.7 um. Both have no error in the
 kit's KLayout deck and match their schematics in LVS. The capacitance-only extraction is what wake, trim,
 cmloop and every whole-converter bench simulate. layout/rules.py measures LU.b and the wide-metal spacings on
 the GDS as well (`make rules`).

@@ -58,10 +58,9 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   trim line that was still settling during the search (see below).
 - **The trim code differed between the two wakes at tt** (15, then 16 after a one-clock EN drop), while ff
   (15, 15) and ss (16, 16) repeat (wake, extracted core). The wake bench now prints the trim code of each wake.
-  The cause was the latch's memory (see the trim section). A clear of the latch state between decisions
-  made both wakes end on 16 at tt and at ss and on 15 at ff (wake, extracted core, copies of the deck), but
-  it was not kept. With inverters ahead of a NOR SR latch both wakes end on 15 at tt, 16 at ss and 15 at ff,
-  in 1.422 us at every corner (wake, extracted core, working copy with the old bootstrap and CDAC drivers).
+  The likely cause is the latch's memory (see the trim section). A clear of the latch state between
+  decisions made both wakes end on 16 at tt and at ss and on 15 at ff (wake, extracted core, copies of the
+  deck), but it was not kept.
 - **The power-down current rose from 0.71 to 0.90 uA at ff** when the VCMO and VCMI buffers got static tails of
   three fingers and the bias rail became one VBN copy, because each of those was a single off NMOS from a node
   at VDDA. Each now has a series switch gated by EN, and trim_bias alone leaks 120 nA against 106 nA before
@@ -104,29 +103,24 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 - **The bootstrap pull-down cascode node floated** and left VIN + Vth across the cascode. An NMOS gated by VG
   now holds that node near VDDA. A first try with a PMOS gated by TRACKB pre-charged VG to 0.5 V while the
   drivers were still on.
-- **The NAND3 and NOR3 stack nodes of the bit drivers floated to -0.31 V and 1.60 V at track start**, which
-  put up to 1.626 V across the top device for about 40 ns per wake (devscan, wake, ff). The stack was D,
-  enable, pgate_n from the output down, so when enable fell the node below D was isolated and took the
-  channel charge. The order is now enable, pgate_n, D, and the NOR3 the mirror image. At track start the node
-  under enable has been held near VDDA - Vth through it and falls to about 0.5 V. With enable at the output of
-  every stack, ten NAND outputs kicked the enable line to 1.39 V, so the enable PMOS pair is 4 um, enableb_n
-  2 um, and track_late carries a 1/0.5 um MOS capacitor to each rail. The delay inverter's NMOS is 0.7 um long
-  instead of 1 um. The stack rows fell out of the scan (worst 1.384 V on the drivers' logic afterwards), the
-  wake stayed at 1.422 us and the dc bench read 1 LSB, 0.977 mV and 1.467 V at ff, and 0 LSB, 0.244 mV and
-  1.234 V at ss, as before (working copies, schematic CDAC, extracted core).
-- **A bootstrap that kept its nodes within the rails cost the first code after a re-wake at ss, and was
-  not kept.** late went to -0.22 V and 1.51 V because the 0.15/2 um pull-up had its gate on trackb and
-  dumped channel charge into it, gate was lifted to 1.37 V by the TRACK edge while it floated through the
-  delay, and the NMOS stack holder gated by VG saw VG on its oxide whenever VIN was low. xgatekick reaches
-  1.59 V gate to drain in all three bootstraps, xcascode 1.58 V and the stack holder 1.54 V gate to bulk for
-  14 ns (devscan, wake, ff). A version with the slow pull-up gated from VSS through a switch and keeper, gate
-  held at VDDA by a NAND of late and TRACK through the delay, and the stack node held by a weak PMOS and
-  pulled down to base brought the worst bootstrap device to 1.422 V and kept the wake at 1.422 us at ff and
-  tt. It turned off more slowly, though (0.62 against 0.28 ns at ss with VIN at 1.0 V, in a separate
-  bootstrap bench), and at ss the first code after the re-wake read 252 for an input of 255, so the first
-  valid code came at 1.922 us against the 1.5 us of wake_stretch (wake, ss, working copy with the new latch
-  and CDAC drivers, extracted core). The CDAC drivers and latch alone give 252 for 254 there. The tracking
-  switch stress also rose by 12 mV. The bootstrap is unchanged and its devices stay on the pending list.
+- **The NAND3 and NOR3 stack nodes of the bit drivers float to -0.31 V and 1.60 V at track start**, which
+  puts up to 1.626 V across the top device for about 40 ns per wake (devscan, wake, ff). The stack is D,
+  enable, pgate_n from the output down, so when enable falls the node below D is isolated and takes the
+  channel charge. Reordered to enable, pgate_n, D (the NOR3 the mirror image), with the enable PMOS pair at
+  4 um, enableb_n at 2 um and a MOS capacitor from track_late to each rail against the kick of ten gate
+  outputs, the stack rows left the scan, the wake stayed at 1.422 us, and the dc bench read 0 LSB at tt, ss and
+  ff with the switch stress unchanged (working copies, at tt and ff with the NOR latch above and at ss
+  without it, extracted core). It went into the same CI build as that latch and is kept with it on the branch latch-nor.
+- **A bootstrap that kept its nodes within the rails cost the first code after a re-wake at ss.** late goes
+  to -0.22 V and 1.51 V because the 0.15/2 um pull-up has its gate on trackb and dumps channel charge into
+  it, gate is lifted to 1.37 V by the TRACK edge while it floats through the delay, and the NMOS stack holder
+  gated by VG sees VG on its oxide whenever VIN is low. xgatekick reaches 1.59 V gate to drain in all three
+  bootstraps (devscan, wake, ff). A version with the slow pull-up gated from VSS through a switch and keeper,
+  gate held at VDDA by a NAND of late and TRACK through the delay, and the stack node held by a weak PMOS and
+  pulled down to base brought the worst bootstrap device to 1.422 V. It turned off more slowly, though (0.62
+  against 0.28 ns at ss with VIN at 1.0 V, in a separate bootstrap bench), and at ss the first code after
+  the re-wake read 252 for an input of 255, so the first valid code came at 1.922 us against the 1.5 us of
+  wake_stretch (wake, ss, working copy, extracted core). It was not kept.
 - **The switch stress was read on a 1 ns grid**, which the track-start kick outlasts by little, so
   `switch_stress_v` could read low. The decks now take the maximum over the simulator's own time points.
 - **The track-start kick reached 1.50 V gate-to-drain on 2 um top switches at ff.** 4 um switches bring it to
@@ -272,22 +266,7 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   cell and not in the preamp, the CMFB capacitors or the plates, and 30 fF more on Q and QB left the band
   unchanged. Inside the band every vote repeats the one before, so the three votes of a trial were always
   unanimous, and a trial in the band returns the previous trial's result (or the state the latch woke
-  in), while a conversion settles anywhere in it.
-- **The memory went through the NAND SR latch on the StrongARM outputs.** With QB high the lower NMOS of Q's
-  NAND is on, so outp saw a gate over a channel at 0 V, while the other NAND's stack node floated near
-  VDDA - Vth, so outp and outn carried different gate capacitance in the two stored states. The extraction
-  also showed Q coupled 1.77 fF to outn and 0.80 fF to outp. Each StrongARM output now drives a minimum
-  inverter, and the inverters drive a NOR SR latch. outp and outn are reset high before every decision, so
-  the inverters start each decision in the same state whatever Q holds. On the same die the band fell from
-  0.30 mV to 0.04 mV, two steps of a 0.02 mV grid and of the other sign (thresholds +0.211 mV after a 1 and
-  +0.171 mV after a 0; tt, sample 25, extracted latch in the deck of the earlier pairs). Over 40 samples at
-  tt the worst trimmed offset was 0.469 mV against 0.604 mV, and the four runs past half a step were at
-  0.45 to 0.47 mV, just past it, where the old ones reached 0.60 mV (trim, tt, extracted core, working copy
-  with the old bootstrap). With the bootstrap change that was not kept (CDAC entries), the worst was
-  0.453 mV at ss and 0.740 mV at ff, and 3 and 2 of 40 runs ended past half their own step by at most
-  0.11 mV (trim, 40 samples, working copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch,
-  against 2.56 to 4.16 ns before, well inside the 10.4 ns half clock (wake deck copy to 1.9 us). The latch
-  cell grew from 15.7 x 11.7 um to 18.5 x 11.7 um.
+  in), while a conversion settles anywhere in it. The device path inside the latch was not probed.
 - **A clear of the latch state between decisions was tried and not kept.** Nine devices in the comparator
   wrapper pulled Q low in the first half of the clock between two decisions (PHI high, STRB and EQ low), half
   a clock after the controller reads Q. At tt it removed the band (below the 0.06 mV grid), and on the same
@@ -299,6 +278,21 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   corners, 40 samples, extracted core; with the clear in a CI run that was stopped once the ss runs had
   failed, without it in the CI of the m=N netlist). The clear at ss starts about 1 ns after CLK from a
   slow-falling inverted PHI, and its timing there was not examined.
+- **The memory goes through the NAND SR latch on the StrongARM outputs, and inverters ahead of a NOR SR latch
+  remove it, but two ss trim runs then stopped, so the change is not in the build.** With QB high the lower
+  NMOS of Q's NAND is on, so outp sees a gate over a channel at 0 V, while the other NAND's stack node floats
+  near VDDA - Vth, so outp and outn carry different gate capacitance in the two stored states. With a minimum
+  inverter on each StrongARM output driving a NOR SR latch, the inverters start every decision in the same
+  state whatever Q holds. On the same die the band fell from 0.30 mV to 0.04 mV (thresholds +0.211 mV after a
+  1 and +0.171 mV after a 0 on a 0.02 mV grid; tt, sample 25, extracted latch in the deck of the earlier
+  pairs). Both wakes ended on 15 at tt, 16 at ss and 15 at ff in 1.422 us (wake, extracted core, working copy
+  and CI). Over 40 samples at tt the worst trimmed offset was 0.469 mV against 0.604 mV (trim, working
+  copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch
+  input. In the CI run of that build, though, ss samples 38 and 39 stopped with "timestep too small" at
+  0.60 and 1.95 us (trim, 40 samples, extracted core), where a working copy whose mismatch draws differed
+  (it also carried the bootstrap change below) had run all 40. The cause at those two samples was not
+  found; a decision near metastability in the new loop is the first suspect. The drawn latch (18.5 x 11.7
+  um, DRC clean, LVS matched) and the netlist are kept on the branch latch-nor.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
