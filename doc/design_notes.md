@@ -290,12 +290,14 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch
   input. In the CI run of that build, though, ss samples 38 and 39 stopped with "timestep too small" at
   0.60 and 1.95 us (trim, 40 samples, extracted core), where a working copy whose mismatch draws differed
-  (it also carried the bootstrap change below) had run all 40. Sample 38 stopped 8 ns after STRB rose in the
+  (it also carried the bootstrap change of the CDAC section) had run all 40. Sample 38 stopped 8 ns after STRB rose in the
   search, with the StrongARM outputs still at 0.61 and 0.52 V, midp and midn at 0.03 and 0.06 V and the
   inverter on outn just starting to rise, so the decision was deep in the latch's metastable window when
-  the step control failed (a copy of the CI deck run to 601.5 ns with the latch nodes saved). Sample 39
-  stopped at 1.95 us and was not probed. The drawn latch (18.5 x 11.7
-  um, DRC clean, LVS matched) and the netlist are kept on the branch latch-nor.
+  the step control failed (a copy of the CI deck run to 601.5 ns with the latch nodes saved). The same deck
+  with reltol 5e-4, or with 2 fF added on each inverter output, runs through that point, and Q falls about
+  9.5 ns after STRB, close to the end of the strobe (copies of the deck to 0.64 us). Sample 39 stopped at
+  1.95 us and was not probed. The drawn latch (18.5 x 11.7 um, DRC clean, LVS matched) and the netlist are
+  kept on the branch latch-nor.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
