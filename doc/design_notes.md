@@ -103,14 +103,14 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
 - **The bootstrap pull-down cascode node floated** and left VIN + Vth across the cascode. An NMOS gated by VG
   now holds that node near VDDA. A first try with a PMOS gated by TRACKB pre-charged VG to 0.5 V while the
   drivers were still on.
-- **The NAND3 and NOR3 stack nodes of the bit drivers float to -0.31 V and 1.60 V at track start**, which
-  puts up to 1.626 V across the top device for about 40 ns per wake (devscan, wake, ff). The stack is D,
-  enable, pgate_n from the output down, so when enable falls the node below D is isolated and takes the
-  channel charge. Reordered to enable, pgate_n, D (the NOR3 the mirror image), with the enable PMOS pair at
-  4 um, enableb_n at 2 um and a MOS capacitor from track_late to each rail against the kick of ten gate
-  outputs, the stack rows left the scan, the wake stayed at 1.422 us, and the dc bench read 0 LSB at tt, ss and
-  ff with the switch stress unchanged (working copies, at tt and ff with the NOR latch above and at ss
-  without it, extracted core). It went into the same CI build as that latch and is kept with it on the branch latch-nor.
+- **The NAND3 and NOR3 stack nodes of the bit drivers float to -0.31 V and 1.60 V at track start**, which puts
+  up to 1.626 V across the top device for about 40 ns per wake (devscan, wake, ff). The stack is D, enable,
+  pgate_n from the output down, so when enable falls the node below D is isolated and takes the channel
+  charge. Reordered to enable, pgate_n, D (the NOR3 the mirror image), with the enable PMOS pair at 4 um,
+  enableb_n at 2 um and a MOS capacitor from track_late to each rail against the kick of ten gate outputs, the
+  stack rows left the scan, the wake stayed at 1.422 us, and the dc bench read 0 LSB at tt, ss and ff with the
+  switch stress unchanged (working copies, at tt and ff with the NOR latch above and at ss without it,
+  extracted core). It went into the same CI build as that latch and is kept with it on the branch latch-nor.
 - **A bootstrap that kept its nodes within the rails cost the first code after a re-wake at ss.** late goes
   to -0.22 V and 1.51 V because the 0.15/2 um pull-up has its gate on trackb and dumps channel charge into
   it, gate is lifted to 1.37 V by the TRACK edge while it floats through the delay, and the NMOS stack holder
@@ -286,18 +286,18 @@ extracted comparator core (preamp and latch drawn, capacitance only) was simulat
   state whatever Q holds. On the same die the band fell from 0.30 mV to 0.04 mV (thresholds +0.211 mV after a
   1 and +0.171 mV after a 0 on a 0.02 mV grid; tt, sample 25, extracted latch in the deck of the earlier
   pairs). Both wakes ended on 15 at tt, 16 at ss and 15 at ff in 1.422 us (wake, extracted core, working copy
-  and CI). Over 40 samples at tt the worst trimmed offset was 0.469 mV against 0.604 mV (trim, working
-  copy, extracted core). STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch
-  input. In the CI run of that build, though, ss samples 38 and 39 stopped with "timestep too small" at
-  0.60 and 1.95 us (trim, 40 samples, extracted core), where a working copy whose mismatch draws differed
-  (it also carried the bootstrap change of the CDAC section) had run all 40. Sample 38 stopped 8 ns after STRB rose in the
-  search, with the StrongARM outputs still at 0.61 and 0.52 V, midp and midn at 0.03 and 0.06 V and the
-  inverter on outn just starting to rise, so the decision was deep in the latch's metastable window when
-  the step control failed (a copy of the CI deck run to 601.5 ns with the latch nodes saved). The same deck
-  with reltol 5e-4, or with 2 fF added on each inverter output, runs through that point, and Q falls about
-  9.5 ns after STRB, close to the end of the strobe (copies of the deck to 0.64 us). Sample 39 stopped at
-  1.95 us and was not probed. The drawn latch (18.5 x 11.7 um, DRC clean, LVS matched) and the netlist are
-  kept on the branch latch-nor.
+  and CI). Over 40 samples the worst trimmed offset was 0.469 mV at tt against 0.604 mV, but 0.776 mV at ff
+  against 0.674 mV, and at most 0.397 mV over the other 38 ss runs (trim, CI of that build, extracted core).
+  STRB to Q at ss, -40 C, 1.08 V was 3.10 to 4.03 ns for 10 to 64 mV at the latch input. In the CI run of that
+  build, though, ss samples 38 and 39 stopped with "timestep too small" at 0.60 and 1.95 us (trim, 40 samples,
+  extracted core), where a working copy whose mismatch draws differed (it also carried the bootstrap change of
+  the CDAC section) had run all 40. Sample 38 stopped 8 ns after STRB rose in the search, with the StrongARM
+  outputs still at 0.61 and 0.52 V, midp and midn at 0.03 and 0.06 V and the inverter on outn just starting to
+  rise, so the decision was deep in the latch's metastable window when the step control failed (a copy of the
+  CI deck run to 601.5 ns with the latch nodes saved). The same deck with reltol 5e-4, or with 2 fF added on
+  each inverter output, runs through that point, and Q falls about 9.5 ns after STRB, close to the end of the
+  strobe (copies of the deck to 0.64 us). Sample 39 stopped at 1.95 us and was not probed. The drawn latch
+  (18.5 x 11.7 um, DRC clean, LVS matched) and the netlist are kept on the branch latch-nor.
 - **The pre-charge transmission gates left the load gates 26 mV from VBP at ss.** Near 0.45 V the PMOS is off
   and the 1 um NMOS nearly so. The NMOS is 4 um, and the VBP copy's join is 8 um.
 - **The trim search at ss, -40 C ended on 15 or 16 with up to 4 mV left.** The preamp outputs sat 100 mV
