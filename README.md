@@ -46,7 +46,7 @@ offset trim with the inputs shorted, then converts continuously.
 | VINP, VINN | analog in | 0 to 1.0 V each, common mode 0.5 V; full scale +-1.0 V differential |
 | VREFP, VREFN | reference | 1.0 V and its return; only the CDAC drivers draw from them |
 | IBIAS | analog in | 10 uA into the macro, off in power-down |
-| CLK | digital in | 48 MHz, 24 clocks a conversion |
+| CLK | digital in | 48 MHz, 24 clocks a conversion; stopped while EN is low, as in the power-down figures |
 | EN | digital in | high: trim search, then continuous conversion; low: immediate reset and power-down |
 | DOUT[9:0] | digital out | offset binary, floor(512 (1 + Vd/VREFP)) clipped to 0 to 1023 |
 | DRDY | digital out | one-clock pulse with each new code; the first after EN marks the first valid code |
@@ -72,7 +72,7 @@ V and -40 C, and ff at 1.32 V and 105 C.
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | wake: EN to the first valid code, both wakes, us | at most 3 | 1.422 | 1.422 | 1.422 | wake, E |
-| offset after trim, worst of 40 samples, mV | at most 1.5 | 0.604 | 0.355 | 0.674 | trim, E |
+| offset after trim, worst of 40 samples, comparator alone in the trim bench, one conversion a die, mV | at most 1.5 | 0.604 | 0.355 | 0.674 | trim, E |
 | offset before trim, worst of 40 samples, mV | none | 5.15 | 5.08 | 5.80 | trim, E |
 | offset after trim at ff, 105 C, 1.08 V, nominal die, mV | at most 1.5 (own row) | | | 0.312 | trim, E |
 | CM loop phase margin, smaller of the two held phases, degrees | at least 55 | 70.8 | 73.8 | 71.0 | cmloop, E |
@@ -83,12 +83,15 @@ V and -40 C, and ff at 1.32 V and 105 C.
 | largest switch gate-to-terminal voltage, V | at most 1.32 (own row) | 1.359 (missed) | 1.233 | 1.468 (missed) | dc, E |
 | SNDR of the tt sine, dB | at least 56 | 60.97 | | | tt, E |
 | power-down current of the analog pins, uA | at most 1 | not run | not run | 0.710 | pd, E |
-| controller leakage in power-down, uA | none | not run | not run | 0.364 | pd, E |
+| leakage of the kit cells at the controller's pins (VDDD) in power-down, uA | none | not run | not run | 0.364 | pd, E |
 | preamp and latch area, um2 | none | 3434.5 and 183.0 | | | comparator.toml |
 
 The power row (at most 400 uW) also needs the controller's routed power, which the flow will give. The
 short benches were also run once outside CI at the crossings of the ranges, and the dc bench with the input
 common mode at 0.4 and 0.6 V, on the netlist before trim_bias was written with m=N (doc/design_notes.md).
+In the macro the latch's memory of its previous decision can move the threshold beyond the trim bench's
+figures at ss and ff. The controller itself runs as RTL in the pd bench, so its own leakage is not in the
+figure of the kit cells at its pins.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
