@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below was worked by hand against the kit models. The table keeps the failing case, its severity, the
 fix taken and the test or run that covers it. A second reading of the plan added C1 and C2, and a review of
-the first whole converter added E1 to E3 and D1 to D5.
+the first whole converter added E1, E2 and D1 to D5. E3 corrects the README's wording and was not worked
+against the kit models.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +123,10 @@ the first whole converter added E1 to E3 and D1 to D5.
        largest Vgs, Vgd, Vds and, with the channel off, Vgb, with tests in tests/test_devscan.py.
    * - E3
      - minor
-     - The README claimed more than its benches hold: trimmed offset from the comparator alone, power-down
-       figures with CLK stopped, pin-cell leakage named the controller's.
-     - Rows relabelled; each bench's scope stated.
-     - README Results and pin tables.
+     - README rows claimed more than their benches hold: trimmed offset of the comparator alone, power-down
+       figures with CLK stopped, leakage of the pin cells only.
+     - Three rows relabelled; two sentences added.
+     - No test or run.
    * - D1
      - serious
      - power_uw needs the controller's routed power and activity, which the flow and the logic bench make, and
